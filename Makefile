@@ -1,0 +1,60 @@
+# ==============================================================================
+# Makefile : PWDC8 build, conversion and sign-off
+# ==============================================================================
+PYTHON   ?= python3
+KITV     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+export PDK_ROOT ?= /opt/pdk
+export TMPDIR   ?= /tmp
+
+LOGIC_PORTS := clk pd rst_n convert decision code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 \
+               valid overflow busy window deint strobe phi_a phi_b reset_switch auto_zero
+
+.PHONY: all gmid sizes synth cosim check test signoff conversion clean
+
+all: gmid synth cosim
+
+# ------------------------------------------------------------------------------
+# gm/ID tables and sizing
+# ------------------------------------------------------------------------------
+gmid: build/gmid/typical.json build/gmid/slow_cold.json build/gmid/fast_hot.json
+
+build/gmid/%.json: design/gmid.py design/spicerun.py
+	$(PYTHON) design/gmid.py --corner $*
+
+sizes: gmid
+	for script in design/size_*.py; do $(PYTHON) $$script || exit 1; done
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+synth: build/synth/pwdc_logic.sp
+
+build/synth/pwdc_logic.sp: rtl/pwdc_control.sv synth/synth.tcl tools/netlist_spice.py
+	mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -c synth/synth.tcl
+	$(PYTHON) tools/netlist_spice.py build/synth/pwdc_sequencer.json build/synth/pwdc_always_on.json \
+	    -o $@ --wrap pwdc_logic $(LOGIC_PORTS) --supply pwdc_sequencer=VDDD_SW pwdc_always_on=VDDD
+
+cosim: build/rtl/pwdc_control.vvp
+
+build/rtl/pwdc_control.vvp: rtl/pwdc_control.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s pwdc_control -o $@ rtl/pwdc_control.sv $(KITV)/sg13g2_stdcell.v $(KITV)/sg13g2_udp.v \
+	    2> build/rtl/iverilog.log || (cat build/rtl/iverilog.log; exit 1)
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+check: all
+	$(PYTHON) -m pytest -q tests
+
+conversion: all
+	signoff sim signoff/pwdc.toml conversion --corner typical --at duty=0.5
+
+signoff: all
+	signoff run signoff/pwdc.toml
+
+test: check signoff
+
+clean:
+	rm -rf build spec

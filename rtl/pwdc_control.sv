@@ -1,0 +1,211 @@
+// =============================================================================
+// pwdc_control.sv : PWDC8 conversion sequencer, counter and isolation
+// =============================================================================
+`timescale 1ns/1ps
+
+// -----------------------------------------------------------------------------
+// Always-on part: release synchroniser and output isolation
+// -----------------------------------------------------------------------------
+// PD and RST_N both clear the two stages at once, and the sequencer leaves
+// reset two clock edges after the later of the two releases. The stages sit on
+// the ungated supply, so they are known before the switched supply comes up,
+// and they hold the outputs low until then.
+module pwdc_always_on (
+  input  logic       clk,
+  input  logic       pd,
+  input  logic       rst_n,
+  input  logic [7:0] held_code,
+  input  logic       held_valid,
+  input  logic       held_overflow,
+  input  logic       held_busy,
+  output logic       run,
+  output logic [7:0] code,
+  output logic       valid,
+  output logic       overflow,
+  output logic       busy
+);
+  logic       clear_n;
+  logic [1:0] stage;
+
+  assign clear_n = rst_n & ~pd;
+
+  always_ff @(posedge clk or negedge clear_n)
+    if (!clear_n) stage <= 2'b00;
+    else          stage <= {stage[0], 1'b1};
+
+  assign run = stage[1];
+
+  // isolation
+  assign code     = held_code & {8{run}};
+  assign valid    = held_valid & run;
+  assign overflow = held_overflow & run;
+  assign busy     = held_busy & run;
+endmodule
+
+// -----------------------------------------------------------------------------
+// Sequencer (switched supply)
+// -----------------------------------------------------------------------------
+module pwdc_sequencer (
+  input  logic       clk,
+  input  logic       run,
+  input  logic       convert,
+  input  logic       decision,
+  output logic [7:0] held_code,
+  output logic       held_valid,
+  output logic       held_overflow,
+  output logic       held_busy,
+  output logic       window,
+  output logic       deint,
+  output logic       strobe,
+  output logic       phi_a,
+  output logic       phi_b,
+  output logic       reset_switch,
+  output logic       auto_zero
+);
+  typedef enum logic [2:0] {
+    WAKE   = 3'd0,
+    IDLE   = 3'd1,
+    RESET  = 3'd2,
+    INTEG  = 3'd3,
+    FLIP   = 3'd4,
+    DEINT  = 3'd5,
+    DONE   = 3'd6
+  } phase_t;
+
+  phase_t     phase, next_phase;
+  logic [7:0] count, next_count;
+  logic       clock;
+  logic       crossed;
+
+  // clock gate
+  sg13g2_lgcp_1 u_clock_gate (.GCLK(clock), .CLK(clk), .GATE(run));
+
+  // next phase
+  always_comb begin
+    next_phase = phase;
+    next_count = count + 8'd1;
+    case (phase)
+      WAKE:    if (count == 8'd19) begin
+                 next_phase = IDLE;
+                 if (convert) next_phase = RESET;
+                 next_count = 8'd0;
+               end
+      IDLE:    begin
+                 next_count = 8'd0;
+                 if (convert) next_phase = RESET;
+               end
+      RESET:   if (count == 8'd3) begin
+                 next_phase = INTEG;
+                 next_count = 8'd0;
+               end
+      INTEG:   if (count == 8'd255) begin
+                 next_phase = FLIP;
+                 next_count = 8'd0;
+               end
+      FLIP:    if (count == 8'd1) begin
+                 next_phase = DEINT;
+                 next_count = 8'd0;
+               end
+      DEINT:   if (crossed || count == 8'd255) begin
+                 next_phase = DONE;
+                 next_count = 8'd0;
+               end
+      default: begin
+                 next_phase = IDLE;
+                 if (convert) next_phase = RESET;
+                 next_count = 8'd0;
+               end
+    endcase
+  end
+
+  // The comparator reads 1 while the capacitor still holds charge.
+  assign crossed = ~decision;
+
+  // state and result
+  always_ff @(posedge clock or negedge run)
+    if (!run) begin
+      phase    <= WAKE;
+      count    <= 8'd0;
+      held_code     <= 8'd0;
+      held_overflow <= 1'b0;
+      held_valid    <= 1'b0;
+    end else begin
+      phase <= next_phase;
+      count <= next_count;
+      held_valid <= (phase == DEINT) && (next_phase == DONE);
+      if (phase == DEINT && next_phase == DONE) begin
+        held_code     <= count;
+        held_overflow <= ~crossed;
+      end
+    end
+
+  // rising-edge controls
+  always_ff @(posedge clock or negedge run)
+    if (!run) begin
+      held_busy         <= 1'b0;
+      window       <= 1'b0;
+      deint        <= 1'b0;
+      phi_b        <= 1'b0;
+      reset_switch <= 1'b1;
+    end else begin
+      held_busy         <= next_phase == RESET || next_phase == INTEG || next_phase == FLIP || next_phase == DEINT;
+      window       <= next_phase == INTEG;
+      deint        <= next_phase == DEINT;
+      phi_b        <= (next_phase == FLIP && next_count == 8'd1) || next_phase == DEINT;
+      reset_switch <= next_phase == WAKE || next_phase == IDLE || next_phase == DONE
+                      || (next_phase == RESET && next_count < 8'd3);
+    end
+
+  // Orientation A opens and auto-zero ends on falling edges, half a cycle
+  // clear of the rising-edge controls.
+  always_ff @(negedge clock or negedge run)
+    if (!run) begin
+      phi_a     <= 1'b1;
+      auto_zero <= 1'b1;
+    end else begin
+      phi_a     <= !(phase == FLIP || phase == DEINT);
+      auto_zero <= phase == WAKE || phase == IDLE || phase == DONE
+                   || (phase == RESET && count < 8'd2);
+    end
+
+  // Strobe on every falling edge of de-integration. DEINT changes just after a
+  // rising edge, while the inverted clock is low, so the gate cannot glitch.
+  assign strobe = ~clock & deint;
+endmodule
+
+// -----------------------------------------------------------------------------
+// Top
+// -----------------------------------------------------------------------------
+module pwdc_control (
+  input  logic       clk,
+  input  logic       pd,
+  input  logic       rst_n,
+  input  logic       convert,
+  input  logic       decision,
+  output logic [7:0] code,
+  output logic       valid,
+  output logic       overflow,
+  output logic       busy,
+  output logic       window,
+  output logic       deint,
+  output logic       strobe,
+  output logic       phi_a,
+  output logic       phi_b,
+  output logic       reset_switch,
+  output logic       auto_zero
+);
+  logic       run;
+  logic [7:0] held_code;
+  logic       held_valid, held_overflow, held_busy;
+
+  pwdc_always_on u_always_on (
+    .clk, .pd, .rst_n, .held_code, .held_valid, .held_overflow, .held_busy,
+    .run, .code, .valid, .overflow, .busy
+  );
+
+  pwdc_sequencer u_sequencer (
+    .clk, .run, .convert, .decision,
+    .held_code, .held_valid, .held_overflow, .held_busy,
+    .window, .deint, .strobe, .phi_a, .phi_b, .reset_switch, .auto_zero
+  );
+endmodule

@@ -1,0 +1,82 @@
+# ==============================================================================
+# test_tools.py : known answers for the project's measurement code
+# ==============================================================================
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import settle  # noqa: E402
+
+CASES = ROOT / "tests/cases"
+
+
+# settling time
+def exponential(tau, step, start, end, rising=True):
+    times = [index * 1e-9 for index in range(int(end / 1e-9) + 1)]
+    values = []
+    for time in times:
+        left = step * math.exp(-(time - start) / tau) if time >= start else step
+        values.append(0.6 - left if rising else 0.6 + left)
+    return times, values
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_settle_known_answer(rising):
+    times, values = exponential(0.2e-6, 0.5, 1e-6, 4e-6, rising)
+    seconds, final = settle.settling_time(times, values, 1e-6, 1e-3, 0.2e-6)
+    assert seconds == pytest.approx(0.2e-6 * math.log(0.5 / 1e-3), rel=0.01)
+    assert final == pytest.approx(0.6, abs=1e-4)
+
+
+def test_settle_tighter_tolerance_takes_longer():
+    times, values = exponential(0.2e-6, 0.5, 1e-6, 4e-6)
+    loose, _ = settle.settling_time(times, values, 1e-6, 2e-3, 0.2e-6)
+    tight, _ = settle.settling_time(times, values, 1e-6, 1e-3, 0.2e-6)
+    assert tight - loose == pytest.approx(0.2e-6 * math.log(2), rel=0.02)
+
+
+def test_settle_unsettled_end_fails():
+    times, values = exponential(2e-6, 0.5, 1e-6, 4e-6)
+    with pytest.raises(ValueError, match="not settled"):
+        settle.settling_time(times, values, 1e-6, 1e-3, 0.2e-6)
+
+
+def test_settle_missing_and_garbled_input(tmp_path):
+    assert settle.main([str(tmp_path / "absent.txt"), "--start", "0", "--tolerance", "1e-3"]) == 1
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 0.1\n1e-9 zero\n2e-9 0.1\n")
+    assert settle.main([str(garbled), "--start", "0", "--tolerance", "1e-3"]) == 1
+
+
+# code reading in the benches
+def ngspice(deck):
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
+                          env=environment, timeout=120)
+    return done.stdout + done.stderr
+
+
+def measured(log, name):
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0] == name and words[1] == "=":
+            return words[2]
+    raise AssertionError(f"{name} not printed")
+
+
+def test_code_reading_known_answer():
+    log = ngspice(CASES / "code_reading.sp")
+    assert float(measured(log, "code")) == 75
+    assert float(measured(log, "code_error_lsb")) == 0
+
+
+def test_code_reading_without_valid_fails():
+    log = ngspice(CASES / "code_reading_no_valid.sp")
+    assert measured(log, "code") == "failed"
+    assert measured(log, "code_error_lsb") == "failed"
