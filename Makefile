@@ -9,9 +9,19 @@ export TMPDIR   ?= /tmp
 LOGIC_PORTS := clk pd rst_n convert decision code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 \
                valid overflow busy window deint strobe phi_a phi_b reset_switch auto_zero
 
-.PHONY: all gmid sizes synth cosim check test signoff conversion clean
+.PHONY: all setup gmid sizes synth cosim check test signoff conversion clean
 
-all: gmid synth cosim
+all: setup gmid synth cosim
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+# Every tool but pytest comes with the machine; a missing one stops the build.
+setup:
+	@for tool in ngspice yosys iverilog signoff; do \
+	    command -v $$tool >/dev/null 2>&1 || { echo "Error: $$tool is not installed" >&2; exit 1; }; done
+	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "Error: no ihp-sg13g2 kit under $(PDK_ROOT)" >&2; exit 1; }
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check pytest
 
 # ------------------------------------------------------------------------------
 # gm/ID tables and sizing

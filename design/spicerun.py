@@ -35,7 +35,7 @@ def run(deck, folder):
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {path}\n" for path in osdi))
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=600)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=3000)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     bad = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal")) or "aborted" in line]

@@ -32,7 +32,9 @@ def subcircuits(path):
     for line in lines:
         words = line.split()
         head = words[0].lower()
-        if head == ".subckt":
+        if head == ".include":
+            found.update(subcircuits(path.parent / words[1].strip("'\"")))
+        elif head == ".subckt":
             current = found.setdefault(words[1], {})
         elif head == ".ends":
             current = None

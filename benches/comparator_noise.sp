@@ -1,0 +1,70 @@
+* comparator_noise : input-referred noise of the comparator after auto-zero
+* ==============================================================================
+* comparator_noise.sp : comparator input noise from .noise and kT/C
+* ==============================================================================
+
+* The figure is an estimate from .noise, because ngspice has no periodic noise
+* analysis and its devices are silent in transient. The preamplifier noise at
+* its outputs is integrated over its own bandwidth and divided by its gain, the
+* kT/C of both auto-zero capacitors is added in quadrature, and so is the latch.
+*
+* The held gates have no DC path in the compare phase. A noiseless 1 Gohm copy
+* of each drain sets them to the auto-zero level, and noise below 3 kHz is left
+* out because auto-zero cancels it within the 52 us hold.
+*
+* The StrongARM latch cannot be seen by .noise. Its input noise is taken as
+* 1 mV rms and divided by the measured preamplifier gain.
+
+.option sparse
+
+.param vcm={vdd/2}
+.param cin={cap_carea*25.8*25.8 + 40e-18*4*25.8}
+
+* ------------------------------------------------------------------------------
+* Supplies and bias
+* ------------------------------------------------------------------------------
+Vdda VDDA 0 {vdd}
+Vcm  cm   0 {vcm}
+Ib   VDDA ib 1u
+Bt   temp 0 V=temper
+Vc   cin  0 {cin}
+
+* ------------------------------------------------------------------------------
+* Comparator in its compare phase, latch reset
+* ------------------------------------------------------------------------------
+Vin  inp_src cm dc 0 ac 1
+Rinp inp_src inp 10k
+Rinn cm      inn 10k
+Xdut VDDA 0 inp inn 0 VDDA 0 decision ib 0 comparator
+Cdec decision 0 5f
+
+* ------------------------------------------------------------------------------
+* Auto-zero level on the held gates
+* ------------------------------------------------------------------------------
+Ehp hold_p 0 xdut.on 0 1
+Ehn hold_n 0 xdut.op 0 1
+Rhp hold_p xdut.gp 1G noisy=0
+Rhn hold_n xdut.gn 1G noisy=0
+
+.control
+op
+let kelvin = v(temp) + 273.15
+let cin_farad = v(cin)
+noise v(xdut.op, xdut.on) vin dec 20 3k 10g
+setplot noise1
+let output_power = integ(onoise_spectrum^2)
+let output_rms = sqrt(output_power[length(output_power) - 1])
+ac lin 1 1e6 1e6
+let preamp_gain = mag(v(xdut.op) - v(xdut.on))
+let preamp_rms_mv = 1e3 * noise1.output_rms / preamp_gain
+let ktc_rms_mv = 1e3 * sqrt(2 * 1.380649e-23 * op1.kelvin / op1.cin_farad)
+let latch_rms_mv = 1.0 / preamp_gain
+let input_rms_mv = sqrt(preamp_rms_mv^2 + ktc_rms_mv^2 + latch_rms_mv^2)
+print preamp_gain
+print preamp_rms_mv
+print ktc_rms_mv
+print latch_rms_mv
+print input_rms_mv
+.endc
+
+.end

@@ -1,0 +1,62 @@
+* PWDC8 conversion: analog blocks on transistors, control RTL in d_cosim
+* ==============================================================================
+* conversion.sp : one conversion at a given duty
+* ==============================================================================
+.include ../spice/pwdc_core.sp
+.include measure_code.inc
+
+.param duty=0.5
+.param phase=13.7n
+.param tstop='(300 + 256*duty)*100n'
+
+* The IP starts in power-down and converts after PD falls at 300 ns.
+
+* supplies and reference
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vref vref 0 {vdd}
+iref vref iref_pin 1u
+
+* clock and pulse through 1 kOhm with 0.5 ns edges
+* The pulse runs at twice the clock, locked in frequency at an arbitrary phase.
+vclk  clk_src   0 pulse(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)
+rclk  clk_src   clk 1k
+vpul  pulse_src 0 pulse(0 {vdd} {phase} 0.5n 0.5n {duty*50n - 0.5n} 50n)
+rpul  pulse_src pulse 1k
+vrst  rst_src   0 pwl(0 0 200n 0 200.5n {vdd})
+rrst  rst_src   rst_n 1k
+vcnv  cnv_src   0 {vdd}
+rcnv  cnv_src   convert 1k
+vpd   pd_src    0 pwl(0 {vdd} 300n {vdd} 300.5n 0)
+rpd   pd_src    pd 1k
+
+* IP
+XCORE vdda vddd vddd_sw 0 iref_pin pulse pd
++     window deint strobe phi_a phi_b reset_switch auto_zero decision pwdc_core
+
+* control RTL
+aadc [clk pd rst_n convert decision] [d_clk d_pd d_rst_n d_convert d_decision] to_digital
+adut [d_clk d_pd d_rst_n d_convert d_decision]
++    [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid d_overflow d_busy
++     d_window d_deint d_strobe d_phi_a d_phi_b d_reset_switch d_auto_zero] control
+adac [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid d_overflow d_busy
++     d_window d_deint d_strobe d_phi_a d_phi_b d_reset_switch d_auto_zero]
++    [code7 code6 code5 code4 code3 code2 code1 code0 valid overflow busy
++     window deint strobe phi_a phi_b reset_switch auto_zero] to_analog
+.model to_digital adc_bridge(in_low='vdd/2' in_high='vdd/2' rise_delay=50p fall_delay=50p)
+.model to_analog  dac_bridge(out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n)
+.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pwdc_control.vvp"]
+
+* outputs loaded as pins
+cl0 code0 0 20f
+cl1 code1 0 20f
+cl2 code2 0 20f
+cl3 code3 0 20f
+cl4 code4 0 20f
+cl5 code5 0 20f
+cl6 code6 0 20f
+cl7 code7 0 20f
+clv valid 0 20f
+
+.tran 0.5n {tstop}
+.end

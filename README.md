@@ -1,0 +1,97 @@
+# PWDC8: 8-bit dual-slope pulse-width-to-digital converter
+
+PWDC8 measures the duty cycle P of the XOR phase-detector output in the
+phase-shifter self-calibration loop of an SG13G2 radar transceiver and returns
+a code within 2 LSB of 256 P. It uses sg13_lv devices only, on a 1.08 V to
+1.32 V supply from -40 C to 125 C, and needs no trim.
+
+For 256 cycles of the 10 MHz clock the pulse steers a 0.45 uA sink between the
+summing node of an integrator and a dump node clamped to Vcm. The 32 pF
+capacitor is then flipped, so the same current from the same sink discharges
+it while a counter runs. Current, capacitance and clock period cancel, and the
+code is the index of the first falling-edge strobe at which the comparator sees
+the capacitor empty. The comparator senses the two capacitor plates through its
+own auto-zeroed input capacitors, so neither the amplifier's offset and lag nor
+the drop across the orientation switches enter the code.
+
+## 1 Block diagram
+
+The analog blocks and the control logic are connected as shown below.
+
+```
+             IREF                      VCM
+              |                         |
+        +-----------+   IB_*   +-------------+
+        |bias_mirror|--------->| vcm_buffer  |
+        +-----------+          +-------------+
+              |                  | VCM
+   PULSE  +----------------+   +-------------+  TAIL   +-----------------------------+
+  ------->|steering_driver |-->|steering_cell|<------->|      integrator_core        |
+          +----------------+   +-------------+  DUMP   | amp, steering pair, PHI_A/B |
+          STEER, STEER_B ------------------------------>| and reset gates, 32 x 1 pF  |
+                                                       +-----------------------------+
+                                                          CAP_N | | CAP_P
+                                                       +-----------------+
+                                                       |   comparator    | DECISION
+                                                       +-----------------+-----+
+                                                                               v
+   CLK, PD, RST_N, CONVERT  +--------------------------------------------------------+
+  ------------------------->| pwdc_control: synchroniser (always-on), sequencer and   |
+                            | counter (switched supply), output isolation            |--> CODE, VALID,
+                            +--------------------------------------------------------+    OVERFLOW, BUSY
+```
+
+## 2 Pins
+
+The pins of the IP are listed in the table below.
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDDA, VDDD | supply | analog and logic supplies, 1.08 V to 1.32 V, same voltage |
+| VSS | ground | common ground |
+| IREF | in | 1 uA reference current, sunk to VSS in every mode |
+| CLK | in | 10 MHz conversion clock |
+| PULSE | in | phase-detector pulse train at 20 MHz, duty P |
+| RST_N | in | asynchronous reset of the logic, active low |
+| PD | in | power-down, active high, asynchronous |
+| CONVERT | in | conversions repeat while high; sampled on rising CLK edges |
+| CODE[7:0] | out | last result, held until the next; low in power-down and reset |
+| VALID | out | high for one cycle when CODE updates |
+| OVERFLOW | out | the last conversion saturated at 255 |
+| BUSY | out | a conversion is in progress |
+
+## 3 Results
+
+RESULTS_TABLE
+
+## 4 Getting started
+
+The project needs the `signoff` command, which is installed on the design
+machines and judges every row of the specification. Only a last line of
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is
+on the pending list in `signoff/pending`. It also needs ngspice, Yosys with
+read_slang, Icarus Verilog and the ihp-sg13g2 kit under `$PDK_ROOT`. pytest is
+installed from PyPI by the first command that needs it.
+
+One conversion at typical, at 50 % duty, which prints the code:
+
+    make conversion
+
+The tests and the whole sign-off, as CI runs them:
+
+    make test
+
+## 5 Repository
+
+The sources are arranged as follows.
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one hand-written subcircuit a block, `pwdc_core.sp` and `pwdc.sp` at top level |
+| `design/` | gm/ID tables (`gmid.py`) and one sizing script a block |
+| `rtl/` | `pwdc_control.sv`, the synthesisable control logic |
+| `synth/` | Yosys script; `tools/netlist_spice.py` turns its netlist into SPICE |
+| `benches/` | ngspice testbenches, one for each figure of the specification |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest tests, planted faults and test inputs |
+| `doc/` | design review and design notes |
