@@ -53,5 +53,7 @@ clb busy 0 20f
 .control
 run
 source $ROOT/benches/measure_power.inc
+* Batch mode would run the analysis again after this block.
+quit
 .endc
 .end

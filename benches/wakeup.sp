@@ -48,5 +48,7 @@ adac [d_window d_deint d_strobe d_phi_a d_phi_b d_reset_switch d_auto_zero]
 .control
 run
 wrdata integrator_out.txt v(xcore.out)
+* Batch mode would run the analysis again after this block.
+quit
 .endc
 .end

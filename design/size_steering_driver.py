@@ -20,12 +20,12 @@ FINGERS = {"reference": 9, "replica": 4, "pmos_bias": 2}
 I_REPLICA = I_BIAS * FINGERS["replica"] / FINGERS["reference"]
 I_PMOS = I_BIAS * FINGERS["pmos_bias"] / FINGERS["reference"]
 TAIL_COPIES = 2                  # amplifier tail, 0.444 uA
-OUTPUT_RATIO = 4                 # amplifier output mirrors, slew 1.8 uA into the rail capacitor
+OUTPUT_RATIO = 8                 # amplifier output mirrors, slew 3.6 uA into the rail capacitor
 STATIC_COPIES = 2                # static rail source, carries the replica's own current
 HEAD_DROP = 0.16
 REFERENCE_RATIO = 0.8            # replica source held at 0.8 VCM, the ON device's VDS is 0.2 VCM
 DIVIDER_SEGMENT = 400e3
-RAIL_CAPACITANCE = 3e-12         # rail ripple per edge about 3 mV, slew from VDDA in 1 us
+RAIL_CAPACITANCE = 6e-12         # rail step per edge about 2 mV
 
 MIRROR_L, MIRROR_GMID = 2.0, 22.0
 CASCODE_L, CASCODE_GMID = 1.0, 22.0
@@ -36,10 +36,11 @@ STEERING_W, STEERING_L = 1.0, 0.5  # the steering pair's device, copied exactly
 
 SWITCH_L = 0.13
 LOGIC = {"n": 0.3, "p": 0.6}
-PULL_UP_W = 3.0                  # two in series from the rail, 0.1 ns edges into 10 fF at slow_cold
-PULL_DOWN_W = 0.8                # weaker than the pull-up, so the outputs cross high
+PULL_UP_W = 6.0                  # pulse device, 0.1 ns edges into 10 fF at slow_cold
+ENABLE_W = {"n": 1.2, "p": 12.0}  # static series enables, twice the pulse devices
+PULL_DOWN_W = 0.6                # weaker than the pull-up, so the outputs cross above mid-swing
 STATIC_W = {"n": 0.5, "p": 1.0}
-BUFFER = {"first": (1.0, 2.0), "second": (0.75, 1.5), "pass": (1.0, 2.0)}
+BUFFER = {"first": (2.5, 5.0), "second": (1.5, 3.0), "pass": (0.8, 1.6)}   # (n, p); the pass gate matches the inverter delay
 
 RHIGH_SHEET = 1360.0
 RHIGH_W = 0.5
@@ -54,6 +55,11 @@ def rhigh_length(resistance):
 def mim_side(capacitance):
     b = 4 * MIM_FRINGE / MIM_AREA
     return math.ceil((-b + math.sqrt(b * b + 4 * capacitance / MIM_AREA)) / 2 * 10) / 10
+
+
+# The buffer rail is cut in power-down, so the running pulse draws nothing
+# from VDDA; 4 um keeps its drop under 20 mV at the buffer's edge currents.
+BUFFER_SUPPLY_SWITCH = 4.0
 
 
 def sizes():
@@ -113,13 +119,14 @@ def sizes():
         "XM50": switch(BUFFER["first"][1]), "XM51": switch(BUFFER["first"][0]),
         "XM52": switch(BUFFER["second"][1]), "XM53": switch(BUFFER["second"][0]),
         "XM54": switch(BUFFER["pass"][0]), "XM55": switch(BUFFER["pass"][1]),
+        "XM56": switch(BUFFER_SUPPLY_SWITCH),
     })
-    for first in (60, 70):
-        result.update({
-            f"XM{first}": switch(PULL_UP_W), f"XM{first + 1}": switch(PULL_UP_W), f"XM{first + 2}": switch(STATIC_W["p"]),
-        })
-    result.update({"XM63": switch(PULL_DOWN_W), "XM64": switch(STATIC_W["n"]), "XM65": switch(PULL_DOWN_W),
-                   "XM73": switch(PULL_DOWN_W), "XM74": switch(PULL_DOWN_W), "XM75": switch(STATIC_W["n"])})
+    result.update({
+        "XM60": switch(ENABLE_W["p"]), "XM61": switch(PULL_UP_W), "XM62": switch(STATIC_W["p"]),
+        "XM63": switch(PULL_DOWN_W), "XM64": switch(STATIC_W["n"]), "XM65": switch(ENABLE_W["n"]),
+        "XM70": switch(ENABLE_W["p"]), "XM71": switch(PULL_UP_W), "XM72": switch(STATIC_W["p"]),
+        "XM73": switch(PULL_DOWN_W), "XM74": switch(ENABLE_W["n"]), "XM75": switch(STATIC_W["n"]),
+    })
     return {name: result[name] for name in sorted(result, key=lambda name: int(name[2:]))}
 
 

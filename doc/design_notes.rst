@@ -74,3 +74,47 @@ models.
 2.5 Set-reset latch settled half-set in the operating point
    It drew about 16 uA and left DECISION near 0.38 V. Q is now cleared while
    AZ or PD is high.
+
+3. Integrator core and top level
+================================
+
+3.1 Capacitor not emptied in reset
+   In the first conversion run at typical the plates still differed by 0.09 V
+   when the reset gate opened. The 32 pF discharged only through two 0.5 um
+   orientation gates and the reset gate, a time constant near 1 us. A 2 um
+   transmission gate now shorts CAP_P to CAP_N during reset (75 ns at
+   typical), and adds about 2.6 fF to each plate.
+
+3.2 Control drivers shorted input to output
+   ngspice folds the case of node names, so ``WINDOW`` and ``window`` in
+   ``pwdc_core`` were one net, and every kit driver had its input tied to its
+   output. The conversion run at typical read code 0 at 6.25 %. The
+   logic-side nets now carry the prefix ``logic_``.
+
+3.3 Clock counted twice by the co-simulated logic
+   With two thresholds in the input bridge, each clock edge passed through an
+   unknown state, and Verilog counts both 0 to X and X to 1 as rising edges.
+   Integration lasted 128 cycles. The bridges now use one threshold at VDD/2.
+
+3.4 Benches ran their transient twice
+   In batch mode ngspice runs the analysis after the control block as well,
+   which doubled the CPU time of ``chip`` and made the co-simulated logic
+   refuse the second run in ``wakeup``. Control blocks now end with ``quit``.
+
+3.5 Power-down current of 2.81 uA at fast_hot
+   Measured by ``powerdown`` at fast_hot before the fixes below, against the
+   2 uA limit. A block-by-block run at fast_hot gave 0.64 uA for the analog
+   blocks, 0.37 uA for the always-on logic and 74 nA for the header, so about
+   1.7 uA was dynamic: the running clock toggled the always-on synchroniser,
+   and the running pulse toggled the steering driver's input buffer. The
+   synchroniser's clock is now gated by PD, and the header is 10 um stacked.
+
+4. Simulation time
+==================
+
+4.1 CPU rate of the chip netlist
+   A 0.2 us slice of ``chip`` at typical had 6,787 equations and spent 18 ms
+   of CPU an iteration, about 135 s of CPU per us of simulated time. The
+   analog blocks alone (``conversion``) run at about 25 s of CPU per us. The
+   plan assumed 65 s per us at most. The chip conversion is kept at 6.25 %
+   duty, about 30 us, and given 150 minutes.

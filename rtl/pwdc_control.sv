@@ -25,11 +25,16 @@ module pwdc_always_on (
   output logic       busy
 );
   logic       clear_n;
+  logic       clock;
   logic [1:0] stage;
 
   assign clear_n = rst_n & ~pd;
 
-  always_ff @(posedge clk or negedge clear_n)
+  // The stages see no clock in power-down, where they only leak. A runt edge
+  // as PD changes meets a stage that PD is clearing at the same time.
+  assign clock = clk & ~pd;
+
+  always_ff @(posedge clock or negedge clear_n)
     if (!clear_n) stage <= 2'b00;
     else          stage <= {stage[0], 1'b1};
 

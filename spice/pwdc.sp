@@ -5,7 +5,8 @@
 .subckt pwdc VDDA VDDD VSS IREF CLK PULSE RST_N PD CONVERT
 + CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VALID OVERFLOW BUSY
 XCORE  VDDA VDDD VDDD_SW VSS IREF PULSE PD
-+      window deint strobe phi_a phi_b reset_switch auto_zero decision pwdc_core
-XLOGIC CLK PD RST_N CONVERT decision CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
-+      VALID OVERFLOW BUSY window deint strobe phi_a phi_b reset_switch auto_zero VDDD_SW VDDD VSS pwdc_logic
++      logic_window logic_deint logic_strobe logic_phi_a logic_phi_b logic_reset logic_az logic_decision pwdc_core
+XLOGIC CLK PD RST_N CONVERT logic_decision CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
++      VALID OVERFLOW BUSY logic_window logic_deint logic_strobe logic_phi_a logic_phi_b logic_reset logic_az
++      VDDD_SW VDDD VSS pwdc_logic
 .ends pwdc

@@ -2,31 +2,32 @@
 * pwdc_core.sp : PWDC8 analog blocks, logic supply switch and drivers
 * ==============================================================================
 .subckt pwdc_core VDDA VDDD VDDD_SW VSS IREF PULSE PD
-+ window deint strobe phi_a phi_b reset_switch auto_zero decision
++ logic_window logic_deint logic_strobe logic_phi_a logic_phi_b logic_reset logic_az logic_decision
 
 * ------------------------------------------------------------------------------
 * Logic supply switch
 * ------------------------------------------------------------------------------
 * Two minimum-length headers in series leak about a third of one at fast_hot.
-XMH1 VDDD_MID PD VDDD    VDDD sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.4p as=3.4p pd=24u ps=24u $ 20u keeps the drop under 50 mV at 1 mA peaks
-XMH2 VDDD_SW  PD VDDD_MID VDDD sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.4p as=3.4p pd=24u ps=24u $ stacked with XMH1 for leakage
-XCD  VDDD_SW VSS cap_cmim w=30u l=30u                                                         $ 1.4 pF local decoupling for clock edges
+XMH1 VDDD_MID PD VDDD    VDDD sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.7p as=1.7p pd=12u ps=12u $ 10u stacked leaks 36 nA at fast_hot
+XMH2 VDDD_SW  PD VDDD_MID VDDD sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.7p as=1.7p pd=12u ps=12u $ stacked with XMH1, the decap covers clock-edge peaks
+XCD  VDDD_SW VSS cap_cmim w=57u l=57u                                                         $ 4.9 pF holds the switched rail within 0.1 V at clock edges
 
 * ------------------------------------------------------------------------------
 * Control drivers on the switched logic supply
 * ------------------------------------------------------------------------------
-XDW  WINDOW  window       VDDD_SW VSS sg13g2_buf_1
-XDD  DEINT   deint        VDDD_SW VSS sg13g2_buf_1
-XDS  STROBE  strobe       VDDD_SW VSS sg13g2_buf_1
-XDA  PHI_A   phi_a_b      VDDD_SW VSS sg13g2_inv_1
-XDAB phi_a_b phi_a        VDDD_SW VSS sg13g2_inv_1
-XDB  PHI_B   phi_b_b      VDDD_SW VSS sg13g2_inv_1
-XDBB phi_b_b phi_b        VDDD_SW VSS sg13g2_inv_1
-XDR  RESET   reset_b      VDDD_SW VSS sg13g2_inv_1
-XDRB reset_b reset_switch VDDD_SW VSS sg13g2_inv_1
-XDZ  AZ      az_b         VDDD_SW VSS sg13g2_inv_1
-XDZB az_b    auto_zero    VDDD_SW VSS sg13g2_inv_1
-XDC  decision DECISION    VDDD_SW VSS sg13g2_buf_1
+* ngspice folds case, so logic-side nets carry the prefix logic_.
+XDW  WINDOW         logic_window   VDDD_SW VSS sg13g2_buf_1
+XDD  DEINT          logic_deint    VDDD_SW VSS sg13g2_buf_1
+XDS  STROBE         logic_strobe   VDDD_SW VSS sg13g2_buf_1
+XDAB PHI_A_B        logic_phi_a    VDDD_SW VSS sg13g2_inv_1
+XDA  PHI_A          PHI_A_B        VDDD_SW VSS sg13g2_inv_1
+XDBB PHI_B_B        logic_phi_b    VDDD_SW VSS sg13g2_inv_1
+XDB  PHI_B          PHI_B_B        VDDD_SW VSS sg13g2_inv_1
+XDRB RESET_B        logic_reset    VDDD_SW VSS sg13g2_inv_1
+XDR  RESET          RESET_B        VDDD_SW VSS sg13g2_inv_1
+XDZB AZ_B           logic_az       VDDD_SW VSS sg13g2_inv_1
+XDZ  AZ             AZ_B           VDDD_SW VSS sg13g2_inv_1
+XDC  logic_decision DECISION       VDDD_SW VSS sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
 * Analog blocks
@@ -35,7 +36,7 @@ XBIAS VDDA VSS IREF PD IB_STEER IB_DRV IB_AMP IB_CMP IB_VCM bias_mirror
 XVCM  VDDA VSS VCM IB_VCM PD vcm_buffer
 XSINK VDDA VSS TAIL DUMP VCM IB_STEER PD steering_cell
 XDRV  VDDA VSS PULSE WINDOW DEINT STEER STEER_B VCM IB_DRV PD steering_driver
-XINT  VDDA VSS S OUT CAP_P CAP_N DUMP TAIL VCM STEER STEER_B PHI_A phi_a_b PHI_B phi_b_b
-+     RESET reset_b IB_AMP PD integrator_core
-XCMP  VDDA VSS CAP_N CAP_P AZ az_b STROBE DECISION IB_CMP PD comparator
+XINT  VDDA VSS S OUT CAP_P CAP_N DUMP TAIL VCM STEER STEER_B PHI_A PHI_A_B PHI_B PHI_B_B
++     RESET RESET_B IB_AMP PD integrator_core
+XCMP  VDDA VSS CAP_N CAP_P AZ AZ_B STROBE DECISION IB_CMP PD comparator
 .ends pwdc_core

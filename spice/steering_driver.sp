@@ -49,16 +49,16 @@ XM13  DA     REF    CSP    VDDA  sg13_lv_pmos w=1.66u l=1u ng=1 ad=0.5644p as=0.
 XM14  DBN    RS     CSP    VDDA  sg13_lv_pmos w=1.66u l=1u ng=1 ad=0.5644p as=0.5644p pd=4u ps=4u        $ matched to XM13
 XM15  DA     DA     VSS    VSS   sg13_lv_nmos w=0.23u l=1u ng=1 ad=0.0782p as=0.0782p pd=1.14u ps=1.14u  $ gm/ID 18
 XM16  DBN    DBN    VSS    VSS   sg13_lv_nmos w=0.23u l=1u ng=1 ad=0.0782p as=0.0782p pd=1.14u ps=1.14u  $ matched to XM15
-XM17  VHI    DA     K17    VSS   sg13_lv_nmos w=0.92u l=1u ng=4 ad=0.3128p as=0.3128p pd=4.56u ps=4.56u  $ 4 fingers of XM15
+XM17  VHI    DA     K17    VSS   sg13_lv_nmos w=1.84u l=1u ng=8 ad=0.6256p as=0.6256p pd=9.12u ps=9.12u  $ 8 fingers of XM15
 XM18  K17    PDB    VSS    VSS   sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u      $ power-down switch
 XM19  PD2    DBN    VSS    VSS   sg13_lv_nmos w=0.23u l=1u ng=1 ad=0.0782p as=0.0782p pd=1.14u ps=1.14u  $ copy of XM16
 XM20  PD2    PD2    VS2    VDDA  sg13_lv_pmos w=0.81u l=1u ng=1 ad=0.2754p as=0.2754p pd=2.3u ps=2.3u    $ gm/ID 18
-XM21  VHI    PD2    VS2    VDDA  sg13_lv_pmos w=3.24u l=1u ng=4 ad=1.1016p as=1.1016p pd=9.2u ps=9.2u    $ 4 fingers of XM20
+XM21  VHI    PD2    VS2    VDDA  sg13_lv_pmos w=6.48u l=1u ng=8 ad=2.2032p as=2.2032p pd=18.4u ps=18.4u    $ 8 fingers of XM20
 XM22  VS2    PD     VDDA   VDDA  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u      $ power-down switch
 XM23  K23    PB     VDDA   VDDA  sg13_lv_pmos w=3.2u l=2u ng=2 ad=1.088p as=1.088p pd=7.76u ps=7.76u     $ 2 copies of XM6, carries XM10
 XM24  VHI    PD     K23    VDDA  sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u      $ power-down switch
 XM25  VHI    PDB    VDDA   VDDA  sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u    $ holds the rail at VDDA in power-down
-XC1  VHI    VSS    cap_cmim w=44.7e-6 l=44.7e-6                                                          $ 3 pF, holds the rail through each edge
+XC1  VHI    VSS    cap_cmim w=63.2e-6 l=63.2e-6                                                          $ 6 pF, holds the rail through each edge
 
 * ------------------------------------------------------------------------------
 * Enables
@@ -86,12 +86,15 @@ XM47  N46    PDB    VSS    VSS   sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0
 * Pulse buffer
 * ------------------------------------------------------------------------------
 * PP and PN leave N0 through one inverter and one pass gate of equal delay.
-XM50  N0     PULSE  VDDA   VDDA  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XM51  N0     PULSE  VSS    VSS   sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XM52  PP     N0     VDDA   VDDA  sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XM53  PP     N0     VSS    VSS   sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
-XM54  PN     VDDA   N0     VSS   sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u      $ always on, matches the delay of XM52, XM53
-XM55  PN     VSS    N0     VDDA  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u      $ always on
+XM50  N0     PULSE  VBUF   VDDA  sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XM51  N0     PULSE  VSS    VSS   sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+XM52  PP     N0     VBUF   VDDA  sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XM53  PP     N0     VSS    VSS   sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+* The buffer rail is cut in power-down, so the running pulse draws nothing.
+XM56  VBUF   PD     VDDA   VDDA  sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u      $ 4u keeps the rail within 20 mV at buffer edges
+XC2  VBUF   VSS    cap_cmim w=11.5e-6 l=11.5e-6                                                          $ 0.2 pF local decoupling of the buffer rail
+XM54  PN     VDDA   N0     VSS   sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u      $ always on, matches the delay of XM52, XM53
+XM55  PN     VSS    N0     VDDA  sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u      $ always on
 
 * ------------------------------------------------------------------------------
 * Output stages
@@ -100,19 +103,19 @@ XM55  PN     VSS    N0     VDDA  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68
 * every active path. The pull-ups are stronger than the pull-downs, so the
 * rising output passes the falling one high and one steering device always
 * conducts.
-XM60  U1     WSB    VHI    VHI   sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XM61  STEER  PN     U1     VHI   sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XM60  U1     WSB    VHI    VHI   sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+XM61  STEER  PN     U1     VHI   sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 XM62  STEER  DSB    VHI    VHI   sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XM63  STEER  PN     D1     VSS   sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XM63  STEER  PN     D1     VSS   sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XM64  STEER  WSB    D1     VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XM65  D1     DSB    VSS    VSS   sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XM65  D1     DSB    VSS    VSS   sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 
-XM70  U2     DBB    VHI    VHI   sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XM71  STEER_B PP     U2     VHI   sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XM70  U2     DBB    VHI    VHI   sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+XM71  STEER_B PP     U2     VHI   sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 XM72  STEER_B WB     U2     VHI   sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XM73  STEER_B PP     D2     VSS   sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XM74  D2     WB     VSS    VSS   sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XM73  STEER_B PP     D2     VSS   sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XM74  D2     WB     VSS    VSS   sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 XM75  STEER_B DBB    VSS    VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Cw_s  STEER   VSS 5f                                                                                     $ wire estimate to the steering pair
-Cw_sb STEER_B VSS 5f                                                                                     $ wire estimate to the steering pair
+Cw_s  STEER   VSS 3f                                                                                     $ wire estimate to the steering pair
+Cw_sb STEER_B VSS 3f                                                                                     $ wire estimate to the steering pair
 .ends steering_driver
