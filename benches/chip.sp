@@ -13,11 +13,13 @@
 
 * The IP starts in power-down and converts after PD falls at 300 ns.
 
+
 * supplies and reference
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 vref vref 0 {vdd}
 iref vref iref_pin 1u
+ciref iref_pin 0 1p
 
 * clock and pulse through 1 kOhm with 0.5 ns edges
 vclk  clk_src   0 pulse(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)

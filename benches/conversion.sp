@@ -16,6 +16,7 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 vref vref 0 {vdd}
 iref vref iref_pin 1u
+ciref iref_pin 0 1p
 
 * clock and pulse through 1 kOhm with 0.5 ns edges
 * The pulse runs at twice the clock, locked in frequency at an arbitrary phase.

@@ -11,11 +11,13 @@
 .param duty=0.5
 .param phase=13.7n
 
+
 * supplies and reference
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 vref vref 0 {vdd}
 iref vref iref_pin 1u
+ciref iref_pin 0 1p
 
 * clock and pulse running
 vclk  clk_src   0 pulse(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)

@@ -13,6 +13,7 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 vref vref 0 {vdd}
 iref vref iref_pin 1u
+ciref iref_pin 0 1p
 
 * clock running, pulse idle, PD released
 vclk  clk_src   0 pulse(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)
