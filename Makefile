@@ -61,8 +61,10 @@ check: all
 conversion: all
 	signoff sim signoff/pwdc.toml conversion --corner typical --at duty=0.5
 
+# Twelve workers start the long chip run together with the nine conversions,
+# so it is not left to the end.
 signoff: all
-	signoff run signoff/pwdc.toml
+	signoff run signoff/pwdc.toml -j 12
 
 test: check signoff
 

@@ -1,12 +1,12 @@
 # ==============================================================================
 # size_steering_cell.py : integration current sink and dump clamp sizes
 # ==============================================================================
-import math
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import gmid  # noqa: E402
+from passives import print_sizes, rhigh_length  # noqa: E402
 
 CORNER = "typical"
 
@@ -32,12 +32,6 @@ FOLLOWER_L, FOLLOWER_GMID = 1.0, 28.0   # low VGS leaves the replica source 0.15
 SHUNT_L, SHUNT_GMID = 0.5, 26.0         # low VSG keeps the follower's drain 0.1 V above DUMP at slow_cold
 
 SWITCH_L = 0.13
-RHIGH_SHEET = 1360.0
-RHIGH_W = 0.5
-
-
-def rhigh_length(resistance):
-    return round(resistance * (RHIGH_W - 0.04) / RHIGH_SHEET, 1)
 
 
 def sizes():
@@ -80,9 +74,7 @@ def sizes():
 
 
 def main():
-    print(f"{'device':8} {'W um':>8} {'L um':>6} {'ng':>3}")
-    for name, size in sizes().items():
-        print(f"{name:8} {size['w']:8.2f} {size['l']:6.2f} {size.get('ng', 1):3}")
+    print_sizes(sizes())
     print(f"XR1      rhigh l {rhigh_length(HEAD_DROP / I_BIAS)} um")
     print(f"dump current {I_DUMP * 1e9:.0f} nA, follower {I_FOLLOWER * 1e9:.0f} nA, replica {I_REPLICA * 1e9:.0f} nA, shunt up to {I_SHUNT_MAX * 1e9:.0f} nA")
 

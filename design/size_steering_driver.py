@@ -1,12 +1,12 @@
 # ==============================================================================
 # size_steering_driver.py : steering driver and high-level rail sizes
 # ==============================================================================
-import math
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import gmid  # noqa: E402
+from passives import mim_side, print_sizes, rhigh_length  # noqa: E402
 
 CORNER = "typical"
 
@@ -41,20 +41,6 @@ ENABLE_W = {"n": 1.2, "p": 12.0}  # static series enables, twice the pulse devic
 PULL_DOWN_W = 0.6                # weaker than the pull-up, so the outputs cross above mid-swing
 STATIC_W = {"n": 0.5, "p": 1.0}
 BUFFER = {"first": (2.5, 5.0), "second": (1.5, 3.0), "pass": (0.8, 1.6)}   # (n, p); the pass gate matches the inverter delay
-
-RHIGH_SHEET = 1360.0
-RHIGH_W = 0.5
-MIM_AREA = 1.5e-15
-MIM_FRINGE = 40e-18
-
-
-def rhigh_length(resistance):
-    return round(resistance * (RHIGH_W - 0.04) / RHIGH_SHEET, 1)
-
-
-def mim_side(capacitance):
-    b = 4 * MIM_FRINGE / MIM_AREA
-    return math.ceil((-b + math.sqrt(b * b + 4 * capacitance / MIM_AREA)) / 2 * 10) / 10
 
 
 # The buffer rail is cut in power-down, so the running pulse draws nothing
@@ -139,11 +125,7 @@ def passives():
 
 
 def main():
-    print(f"{'device':8} {'W um':>8} {'L um':>6} {'ng':>3}")
-    for name, size in sizes().items():
-        print(f"{name:8} {size['w']:8.2f} {size['l']:6.2f} {size.get('ng', 1):3}")
-    for name, value in passives().items():
-        print(f"{name:8} {'side' if name == 'XC1' else 'rhigh l'} {value} um")
+    print_sizes(sizes(), passives())
     segments = round(REFERENCE_RATIO / (1 - REFERENCE_RATIO))
     print(f"divider: 1 segment over {segments}, REF = {segments / (segments + 1):.2f} VCM")
     print(f"replica {I_REPLICA * 1e9:.0f} nA, tail {I_PMOS * TAIL_COPIES * 1e9:.0f} nA, slew {I_PMOS * TAIL_COPIES * OUTPUT_RATIO * 1e6:.2f} uA")

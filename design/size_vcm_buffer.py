@@ -7,6 +7,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import gmid  # noqa: E402
+from passives import mim_side, print_sizes, rhigh_length  # noqa: E402
 
 CORNER = "typical"
 
@@ -30,21 +31,8 @@ LOAD_L, LOAD_GMID = 2.0, 15.0
 FOLLOWER_L, FOLLOWER_GMID = 1.0, 24.0  # low VGS so the gate stays 0.15 V under VDDA at slow_cold
 
 SWITCH_L = 0.13
-RHIGH_SHEET = 1360.0
-RHIGH_W = 0.5
-MIM_AREA = 1.5e-15
-MIM_FRINGE = 40e-18
 SUBTHRESHOLD_N = 1.3
 THERMAL_VOLTAGE = 0.0259
-
-
-def rhigh_length(resistance):
-    return round(resistance * (RHIGH_W - 0.04) / RHIGH_SHEET, 1)
-
-
-def mim_side(capacitance):
-    b = 4 * MIM_FRINGE / MIM_AREA
-    return math.ceil((-b + math.sqrt(b * b + 4 * capacitance / MIM_AREA)) / 2 * 10) / 10
 
 
 def sizes():
@@ -91,11 +79,7 @@ def passives():
 
 
 def main():
-    print(f"{'device':8} {'W um':>8} {'L um':>6} {'ng':>3}")
-    for name, size in sizes().items():
-        print(f"{name:8} {size['w']:8.2f} {size['l']:6.2f} {size.get('ng', 1):3}")
-    for name, value in passives().items():
-        print(f"{name:8} {'side' if name == 'XC1' else 'rhigh l'} {value} um")
+    print_sizes(sizes(), passives())
 
 
 if __name__ == "__main__":

@@ -75,44 +75,115 @@ models.
    It drew about 16 uA and left DECISION near 0.38 V. Q is now cleared while
    AZ or PD is high.
 
-3. Integrator core and top level
+3. Bias, VCM and steering
+=========================
+
+3.1 NMOS mirrors copied 16 % high at fast_hot
+   The bottom devices sat in weak-inversion triode behind short cascodes.
+   160 kohm head resistors set their drain voltage and the cascodes are now
+   1 um long. The copies are now 9 % high at fast_hot.
+
+3.2 VCM 10.7 mV low at slow_cold
+   NMOS gm/gds near 25 left the error amplifier at 27 dB. A self-cascode input
+   pair and a 2 um PMOS load bring the error to 4.1 mV.
+
+3.3 vcm_buffer drew 224 nA in power-down at fast_hot
+   The floating divider tap turned the pair on into the clamped follower
+   gate. A PD switch on the PMOS mirror sources brings it to 47 nA.
+
+3.4 A PMOS-follower clamp cannot work at slow_cold
+   Its reference would sit at VCM - VSG, about 0.04 V. The clamp uses an NMOS
+   follower referenced to VCM + VGS through a replica.
+
+3.5 Dump clamp unstable
+   The clamp has two high-impedance nodes, and its true phase margin was -14
+   to +14 degrees. 0.1 pF from Y to VDDA brings it to at least 79 degrees
+   with the real load. Injection at the clamp's own reference is not a valid
+   check here, because it read 46 to 75 degrees while the loop was unstable.
+
+3.6 DUMP dipped 68 mV at each load step
+   The follower carried only 0.22 uA. It now carries 0.89 uA with a 1.11 uA
+   sink, so the cell draws 3.0 uA against its 2.5 uA budget.
+
+3.7 Steering outputs crossed low
+   With 3 um pull-ups on the reduced rail the outputs crossed at 0.16 to
+   0.33 V. 6 um pulse devices with 12 um enables and 0.6 um pull-downs move
+   the crossing to 0.42 to 0.6 V.
+
+3.8 Charge error grew with pulse width
+   With 3 pF the VHI rail stepped 3 to 5 mV per edge. The rail now has 6 pF
+   and 8x output mirrors, which keep its wake-up within budget.
+
+3.9 Open: pulse-width linearity below about 2.5 ns
+   Gate-drain coupling in the output stage kicks the turning-off gate up,
+   TAIL jumps 50 to 80 mV and only the 0.44 uA sink pulls it back. In a block
+   run with 0.1 ns edges the width shrink was constant within 17 ps from 2.5
+   to 25 ns, but a 0.15 ns pulse was lost at slow_cold. Neutralisation
+   capacitors of 2.7 fF made short pulses worse and were left out. The
+   constant shrink of -37 to +64 ps is outside the 30 ps per-pulse budget.
+
+3.10 Open: power-down leakage of the sink and the driver
+   In a block run at fast_hot the steering cell drew 329 nA and the driver
+   142 nA in power-down. Clamping Y to VSS and holding VHI at VSS bring them
+   to 31 nA and 94 nA in block runs, but these changes have not been through
+   the sign-off run and are not in the netlists.
+
+4. Integrator core and top level
 ================================
 
-3.1 Capacitor not emptied in reset
+4.1 Capacitor not emptied in reset
    In the first conversion run at typical the plates still differed by 0.09 V
    when the reset gate opened. The 32 pF discharged only through two 0.5 um
    orientation gates and the reset gate, a time constant near 1 us. A 2 um
    transmission gate now shorts CAP_P to CAP_N during reset (75 ns at
    typical), and adds about 2.6 fF to each plate.
 
-3.2 Control drivers shorted input to output
+4.2 Control drivers shorted input to output
    ngspice folds the case of node names, so ``WINDOW`` and ``window`` in
    ``pwdc_core`` were one net, and every kit driver had its input tied to its
    output. The conversion run at typical read code 0 at 6.25 %. The
    logic-side nets now carry the prefix ``logic_``.
 
-3.3 Clock counted twice by the co-simulated logic
+4.3 Clock counted twice by the co-simulated logic
    With two thresholds in the input bridge, each clock edge passed through an
    unknown state, and Verilog counts both 0 to X and X to 1 as rising edges.
    Integration lasted 128 cycles. The bridges now use one threshold at VDD/2.
 
-3.4 Benches ran their transient twice
+4.4 Benches ran their transient twice
    In batch mode ngspice runs the analysis after the control block as well,
    which doubled the CPU time of ``chip`` and made the co-simulated logic
    refuse the second run in ``wakeup``. Control blocks now end with ``quit``.
 
-3.5 Power-down current of 2.81 uA at fast_hot
+4.5 Power-down current of 2.81 uA at fast_hot
    Measured by ``powerdown`` at fast_hot before the fixes below, against the
    2 uA limit. A block-by-block run at fast_hot gave 0.64 uA for the analog
    blocks, 0.37 uA for the always-on logic and 74 nA for the header, so about
    1.7 uA was dynamic: the running clock toggled the always-on synchroniser,
    and the running pulse toggled the steering driver's input buffer. The
-   synchroniser's clock is now gated by PD, and the header is 10 um stacked.
+   synchroniser's clock is now gated by PD, the driver's pulse buffer has its
+   own rail cut in power-down, and the header is 10 um stacked. The sign-off
+   run gives 1.42 uA at fast_hot.
 
-4. Simulation time
+4.6 Chip run stopped with a time step too small at node iref_pin
+   The first ``chip`` run at typical stopped at 4.85 us. The IREF pin had only
+   gate and junction capacitance against an ideal 1 uA source. The benches
+   now give the pin 1 pF, as a bonded pin has.
+
+4.7 Power-down operating point fails at slow_cold (open)
+   ``powerdown`` at slow_cold gives no figure, because neither the operating
+   point nor the transient fallback converges at node iref_pin. The cause has
+   not been traced. The row stands in ``signoff/pending``.
+
+4.8 Wake-up of 2.62 us at slow_cold (open)
+   ``wakeup`` gives 1.74 us at typical and 1.46 us at fast_hot but 2.62 us at
+   slow_cold, against 2 us. The settling of the bias lines, VCM and the reset
+   loop at -40 C has not been separated yet. The row stands in
+   ``signoff/pending`` with this figure.
+
+5. Simulation time
 ==================
 
-4.1 CPU rate of the chip netlist
+5.1 CPU rate of the chip netlist
    A 0.2 us slice of ``chip`` at typical had 6,787 equations and spent 18 ms
    of CPU an iteration, about 135 s of CPU per us of simulated time. The
    analog blocks alone (``conversion``) run at about 25 s of CPU per us. The

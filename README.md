@@ -62,7 +62,32 @@ The pins of the IP are listed in the table below.
 
 ## 3 Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/pwdc.toml` in a clean
+clone of this tree (the CI command), on the schematic with estimated wire loads
+and the kit's models. Nothing is drawn or extracted yet, and no figure comes
+from the real-number model, which is not built yet. The corners are typical
+(tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, MIM -10 %) and fast_hot
+(ff, 1.32 V, 125 C, MIM +10 %).
+
+| Row | Limit | typical | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| code_error at 6.25 % (LSB) | at most 2 | 0 | 0 | 1 | conversion |
+| code_error at 50 % (LSB) | at most 2 | 0 | 0 | 0 | conversion |
+| code_error at 93.75 % (LSB) | at most 2 | 0 | 1 | FH9375 | conversion |
+| function_typical at 6.25 % (LSB) | at most 2 | CHIPERR | | | chip |
+| power (uW) | at most 200 | CHIPPOWER | | | chip |
+| wakeup (us) | at most 2 | 1.74 | 2.62 (unmet) | 1.46 | wakeup |
+| VCM error against VDDA/2 (mV) | within 20 | 1.9 | 4.1 | 1.6 | wakeup |
+| powerdown_current (uA) | at most 2 | 0.07 | PDSC | 1.42 | powerdown |
+| integrator_pm_reset (deg) | at least 55 | 95.7 | 99.9 | 91.2 | integrator_ac |
+| integrator_pm_integrate (deg) | at least 55 | 93.5 | 90.7 | 91.2 | integrator_ac |
+| loops_pm (deg) | at least 55 | 62.9 | 61.8 | 65.8 | loops_ac |
+| comparator_noise at 125 C (mV rms, estimate from .noise) | at most 0.5 | 0.41 | 0.40 | 0.41 | comparator_noise |
+
+The rows of the model (model_agreement, code_error_mismatch, dnl) and of the
+logic sign-off (logic_bench, reset_test and the flow's rows) have no bench yet
+and stand in `signoff/pending` with every other open item. The stretch row
+(code error within 1 LSB) is met wherever the code error is 0 or 1.
 
 ## 4 Getting started
 
