@@ -11,7 +11,8 @@ PWDC8 design review
 ===========
 
 The plan was reviewed by working concrete cases through it before any design
-work. The table below gives each finding with its failing case, severity, fix
+work. Findings R1 to R11 come from that review, and S1 and S2 from a second
+reading of the plan and the specification. The table below gives each finding with its failing case, severity, fix
 and the test or run that covers it. Where that run is not built yet, the key of
 its row in ``signoff/pending`` is given instead.
 
@@ -104,8 +105,10 @@ its row in ``signoff/pending`` is given instead.
      - The release synchroniser sits on the always-on VDDD, cleared by PD or
        RST_N, and holds the sequencer in reset and the outputs isolated until
        two clock edges after release.
-     - ``wakeup`` (the sequencer enters Wake from reset); ``powerdown`` counts
-       the two always-on flip-flops.
+     - Row ``case_pd_release_wake``: ``chip`` at typical starts in power-down
+       and converts after PD falls, with the logic as transistors behind its
+       header. ``powerdown`` counts the two always-on flip-flops. No run
+       forces a random power-up state of the switched logic.
    * - S2
      - Sensing OUT against S puts the orientation gates' resistance in series
        with 0.45 uA, so the crossing is seen about 3 LSB early at slow_cold.
@@ -113,4 +116,5 @@ its row in ``signoff/pending`` is given instead.
      - The comparator senses the two capacitor plates (CAP_P, CAP_N) through
        its own input capacitors, a path that carries no integration current.
        Its input load is counted in the flip parasitic.
-     - ``conversion`` at every corner and duty.
+     - Row ``case_plate_sensing`` (``conversion`` at 93.75 % at every corner)
+       and ``code_error`` at every corner and duty.

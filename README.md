@@ -73,16 +73,20 @@ from the real-number model, which is not built yet. The corners are typical
 |---|---|---|---|---|---|
 | code_error at 6.25 % (LSB) | at most 2 | 0 | 0 | 1 | conversion |
 | code_error at 50 % (LSB) | at most 2 | 0 | 0 | 0 | conversion |
-| code_error at 93.75 % (LSB) | at most 2 | 0 | 1 | FH9375 | conversion |
-| function_typical at 6.25 % (LSB) | at most 2 | CHIPERR | | | chip |
-| power (uW) | at most 200 | CHIPPOWER | | | chip |
+| code_error at 93.75 % (LSB) | at most 2 | 0 | 1 | 0 | conversion |
+| function_typical at 6.25 % (LSB) | at most 2 | not recorded (1) | | | chip |
+| power (uW) | at most 200 | not recorded (1) | | | chip |
 | wakeup (us) | at most 2 | 1.74 | 2.62 (unmet) | 1.46 | wakeup |
 | VCM error against VDDA/2 (mV) | within 20 | 1.9 | 4.1 | 1.6 | wakeup |
-| powerdown_current (uA) | at most 2 | 0.07 | PDSC | 1.42 | powerdown |
+| powerdown_current (uA) | at most 2 | 0.07 | not measured (no operating point) | 1.42 | powerdown |
 | integrator_pm_reset (deg) | at least 55 | 95.7 | 99.9 | 91.2 | integrator_ac |
 | integrator_pm_integrate (deg) | at least 55 | 93.5 | 90.7 | 91.2 | integrator_ac |
 | loops_pm (deg) | at least 55 | 62.9 | 61.8 | 65.8 | loops_ac |
 | comparator_noise at 125 C (mV rms, estimate from .noise) | at most 0.5 | 0.41 | 0.40 | 0.41 | comparator_noise |
+
+(1) The chip run (every block and the synthesised logic as transistors) had
+not finished when this table was written. It needs about 75 minutes of CPU at
+typical, so CI starts it together with the conversions.
 
 The rows of the model (model_agreement, code_error_mismatch, dnl) and of the
 logic sign-off (logic_bench, reset_test and the flow's rows) have no bench yet
