@@ -61,10 +61,9 @@ check: all
 conversion: all
 	signoff sim signoff/pwdc.toml conversion --corner typical --at duty=0.5
 
-# Twelve workers start the long chip run together with the nine conversions,
-# so it is not left to the end.
+# One worker a core, so the long chip run keeps a core to itself.
 signoff: all
-	signoff run signoff/pwdc.toml -j 12
+	signoff run signoff/pwdc.toml -j 8
 
 test: check signoff
 

@@ -49,6 +49,9 @@ cl7 code7 0 20f
 clv valid 0 20f
 clb busy 0 20f
 
+* Only the measured nodes are kept, because the whole netlist would hold
+* gigabytes over one conversion.
+.save v(valid) v(busy) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdda) i(vddd)
 .tran 0.5n {tstop}
 .csparam vdd={vdd}
 

@@ -35,6 +35,9 @@ rpd   pd_src    pd 1k
 XIP vdda vddd 0 iref_pin clk pulse rst_n pd convert
 +   code7 code6 code5 code4 code3 code2 code1 code0 valid overflow busy pwdc
 
+* Floating islands in power-down made the operating point singular at -40 C.
+* A 1 Tohm shunt on every node adds at most a few nA to the supply current.
+.option rshunt=1e12
 .tran 0.5n 3u
 * Two whole clock periods after the switched supply has decayed.
 .meas tran idda avg i(vdda) from=2.8u to=3u

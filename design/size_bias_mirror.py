@@ -34,7 +34,7 @@ def sizes():
     result = {
         "XM1": nmos, "XM2": nmos_cascode,
         "XM3": nmos, "XM4": {"w": 1.0, "l": SWITCH_L}, "XM5": nmos_cascode,
-        "XM6": pmos, "XM7": pmos_cascode,
+        "XM6": pmos, "XM7": pmos_cascode, "XM8": {"w": 0.3, "l": SWITCH_L},
         "XM30": {"w": 0.6, "l": SWITCH_L}, "XM31": {"w": 0.3, "l": SWITCH_L},
     }
     for output in range(OUTPUTS):

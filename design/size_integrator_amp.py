@@ -83,6 +83,7 @@ def design():
         "XM21": {"w": 0.5, "l": SWITCH_L},
         "XM22": {"w": 0.5, "l": SWITCH_L},
         "XM23": {"w": 2.0, "l": SWITCH_L},
+        "XM24": {"w": 5.0, "l": SWITCH_L},
     }
     sizes["XM2"] = dict(sizes["XM1"])
     sizes["XM4"] = dict(sizes["XM3"])

@@ -169,16 +169,40 @@ models.
    gate and junction capacitance against an ideal 1 uA source. The benches
    now give the pin 1 pF, as a bonded pin has.
 
-4.7 Power-down operating point fails at slow_cold (open)
-   ``powerdown`` at slow_cold gives no figure, because neither the operating
-   point nor the transient fallback converges at node iref_pin. The cause has
-   not been traced. The row stands in ``signoff/pending``.
+4.7 Power-down operating point failed at slow_cold
+   ``powerdown`` at slow_cold gave no figure, because the operating point was
+   singular. At -40 C the PMOS mirror gates of the bias block and the inner
+   nodes of several kit resistors sat in islands joined only by channels that
+   barely conduct, and the kit's compiled models add no gmin there. The mirror
+   gates are now tied to VDDA in power-down, and the bench puts 1 Tohm from
+   every node to ground, which adds at most a few nA to the measured current.
 
-4.8 Wake-up of 2.62 us at slow_cold (open)
-   ``wakeup`` gives 1.74 us at typical and 1.46 us at fast_hot but 2.62 us at
-   slow_cold, against 2 us. The settling of the bias lines, VCM and the reset
-   loop at -40 C has not been separated yet. The row stands in
-   ``signoff/pending`` with this figure.
+4.8 Wake-up of 2.62 us at slow_cold
+   The comparator woke first and auto-zeroed its held gates. The plates then
+   rose from VSS to VCM and kicked those gates 0.4 V up through the 1 pF input
+   capacitors. Above the preamplifier outputs the NMOS auto-zero switches
+   conduct weakly, so the gates took 2 us to come back, and their current
+   through the plates and the orientation gates held OUT off its reset level.
+   In power-down the integrator now holds OUT, and through the PMOS switch
+   halves S and the plates, at VDDA. At wake-up the plates fall, the kick is
+   downward and the switches recover fast. ``wakeup`` (``signoff sim``, one
+   corner a run, schematic) gives 0.84 us at typical, 1.29 us at slow_cold and
+   0.62 us at fast_hot.
+
+4.9 Output sink leaked 0.6 uA with OUT held high
+   The first run of ``powerdown`` at fast_hot with OUT at VDDA gave 2.04 uA.
+   Per-block supply currents showed 0.66 uA in the integrator core, nearly
+   all through the 22.8 um output sink at VGS = 0. A 5 um switch in its source
+   stacks it off, and the core draws 60 nA again.
+
+4.10 Chip run stopped at PD release with a time step too small
+   About 3.8 ns after PD fell, every latch of the switched logic powered up
+   together and ngspice cut the step to 1e-21 s. The header was driven
+   straight from PD and charged the decap with more than 0.9 mA. Its gate now
+   falls through a starved device, so the switched supply rises in about
+   15 ns with a 0.55 mA peak, and the run goes on. A Norton source on IREF
+   and ten times the iteration limit did not get past this point.
+   Trapezoidal integration did, but every bench keeps gear.
 
 5. Simulation time
 ==================
@@ -187,5 +211,14 @@ models.
    A 0.2 us slice of ``chip`` at typical had 6,787 equations and spent 18 ms
    of CPU an iteration, about 135 s of CPU per us of simulated time. The
    analog blocks alone (``conversion``) run at about 25 s of CPU per us. The
-   plan assumed 65 s per us at most. The chip conversion is kept at 6.25 %
-   duty, about 30 us, and given 150 minutes.
+   plan assumed 65 s per us at most. In CI with twelve workers on eight cores
+   the chip run reached its 115 minute limit and failed.
+
+5.2 Where the chip run spends its time
+   ngspice's own accounting of the first 1 us of ``chip`` at typical, with
+   KLU, gave 219 s of model evaluation against 9 s of matrix factoring over
+   3,025 time points, so the 1,648 transistors of the logic set the rate. KLU
+   cut the time by 15 %, and a ten times longer maximum step changed little,
+   because the clock and pulse edges set the step. The sign-off now uses KLU,
+   and the chip run keeps only the measured nodes, has 200 minutes and starts
+   first. CI runs one worker a core.

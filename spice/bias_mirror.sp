@@ -29,6 +29,10 @@ XM5  PC     IREF   NL2    VSS   sg13_lv_nmos w=2.1u l=1u ng=1 ad=0.714p as=0.714
 XR2  PG     PC     VSS   rhigh w=0.5e-6 l=54.1e-6                                                       $ 160 kohm, PMOS VSD
 XM6  PK     PG     VDDA   VDDA  sg13_lv_pmos w=1.17u l=1u ng=1 ad=0.3978p as=0.3978p pd=3.02u ps=3.02u    $ gm/ID 12, L 1u keeps PG light
 XM7  PG     PC     PK     VDDA  sg13_lv_pmos w=3.63u l=1u ng=1 ad=1.2342p as=1.2342p pd=7.94u ps=7.94u $ gm/ID 18 cascode
+* In power-down the mirror gates would float between channels that barely
+* conduct at -40 C, and the operating point failed at slow_cold. XM8 ties
+* them to VDDA there.
+XM8  PG     PDB    VDDA   VDDA  sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u    $ minimum, off in operation
 Cw_pg PG    VSS    10f                                                                                  $ wire estimate
 Cw_pc PC    VSS    10f                                                                                  $ wire estimate
 

@@ -8,9 +8,19 @@
 * Logic supply switch
 * ------------------------------------------------------------------------------
 * Two minimum-length headers in series leak about a third of one at fast_hot.
-XMH1 VDDD_MID PD VDDD    VDDD sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.7p as=1.7p pd=12u ps=12u $ 10u stacked leaks 36 nA at fast_hot
-XMH2 VDDD_SW  PD VDDD_MID VDDD sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.7p as=1.7p pd=12u ps=12u $ stacked with XMH1, the decap covers clock-edge peaks
+XMH1 VDDD_MID HEADER_G VDDD    VDDD sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.7p as=1.7p pd=12u ps=12u $ 10u stacked leaks 36 nA at fast_hot
+XMH2 VDDD_SW  HEADER_G VDDD_MID VDDD sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.7p as=1.7p pd=12u ps=12u $ stacked with XMH1, the decap covers clock-edge peaks
 XCD  VDDD_SW VSS cap_cmim w=57u l=57u                                                         $ 4.9 pF holds the switched rail within 0.1 V at clock edges
+
+* Header gate driver
+* The gate falls through a starved device, so the switched supply rises in
+* about 15 ns on PD release and draws 0.55 mA at its peak. Driven straight
+* from PD, the header drew more than 0.9 mA from VDDD, and the latches
+* powering up together stopped the chip run with a time step too small.
+XMS1 PD_INV   PD       VDDD     VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMS2 PD_INV   PD       VSS      VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMS3 HEADER_G PD_INV   VDDD     VDDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ header off within a nanosecond
+XMS4 HEADER_G PD_INV   VSS      VSS  sg13_lv_nmos w=0.15u l=8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ starved, about 1 uA
 
 * ------------------------------------------------------------------------------
 * Control drivers on the switched logic supply
