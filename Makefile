@@ -61,9 +61,10 @@ check: all
 conversion: all
 	signoff sim signoff/pwdc.toml conversion --corner typical --at duty=0.5
 
-# One worker a core, so the long chip run keeps a core to itself.
+# Ten workers start the long chip run together with the nine conversions,
+# so it is not left until a conversion ends.
 signoff: all
-	signoff run signoff/pwdc.toml -j 8
+	signoff run signoff/pwdc.toml -j 10
 
 test: check signoff
 

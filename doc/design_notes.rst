@@ -202,7 +202,14 @@ models.
    falls through a starved device, so the switched supply rises in about
    15 ns with a 0.55 mA peak, and the run goes on. A Norton source on IREF
    and ten times the iteration limit did not get past this point.
-   Trapezoidal integration did, but every bench keeps gear.
+
+4.11 Chip run stopped at clock edges in wake-up
+   With the new header the first CI run of ``chip`` stopped at 2.05 us with a
+   time step too small, again reported at node iref_pin. Runs of the same
+   deck to 2.6 us stopped at 1.15 us with abstol raised to 1e-10 or with a
+   1 Tohm shunt on every node, and at 2.00 or 2.05 us with the sparse solver
+   or KLU. Trapezoidal integration reached 2.6 us, so the chip bench alone
+   uses it. The cause has not been traced.
 
 5. Simulation time
 ==================
@@ -220,5 +227,7 @@ models.
    3,025 time points, so the 1,648 transistors of the logic set the rate. KLU
    cut the time by 15 %, and a ten times longer maximum step changed little,
    because the clock and pulse edges set the step. The sign-off now uses KLU,
-   and the chip run keeps only the measured nodes, has 200 minutes and starts
-   first. CI runs one worker a core.
+   and the chip run keeps only the measured nodes and has 200 minutes. In
+   the first CI run with eight workers the sign-off started the nine
+   conversions first, whatever the chip's place in the configuration, so CI
+   now runs ten workers and the chip run starts with them.

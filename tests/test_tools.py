@@ -80,3 +80,15 @@ def test_code_reading_without_valid_fails():
     log = ngspice(CASES / "code_reading_no_valid.sp")
     assert measured(log, "code") == "failed"
     assert measured(log, "code_error_lsb") == "failed"
+
+
+# power reading in the chip bench
+def test_power_reading_known_answer():
+    log = ngspice(CASES / "power_reading.sp")
+    assert float(measured(log, "power_uw")) == pytest.approx(180, rel=1e-3)
+
+
+def test_power_reading_without_valid_fails():
+    log = ngspice(CASES / "power_reading_no_valid.sp")
+    with pytest.raises((AssertionError, ValueError)):
+        float(measured(log, "power_uw"))

@@ -60,6 +60,22 @@ The pins of the IP are listed in the table below.
 | OVERFLOW | out | the last conversion saturated at 255 |
 | BUSY | out | a conversion is in progress |
 
+### 2.1 Abnormal inputs
+
+The control logic gives every abnormal input a defined result, listed in the
+table below. These follow from `rtl/pwdc_control.sv`; no bench runs them yet,
+because the self-checking logic testbench is on the pending list.
+
+| Input | Result |
+|---|---|
+| PD raised during a conversion | the conversion is abandoned without VALID; CODE, VALID, OVERFLOW and BUSY go low at once and the logic supply is switched off |
+| PD released | two CLK edges, then 20 cycles of wake-up; conversions start if CONVERT is high |
+| RST_N low | as PD, with the supplies left on |
+| PULSE stuck high | CODE = 255 with OVERFLOW, after the full 256-cycle de-integration |
+| PULSE stuck low | CODE = 0 |
+| CONVERT falls during a conversion | the conversion completes, then the logic idles in reset with CODE held |
+| CLK stops | the logic holds its state until CLK returns; there is no time-out |
+
 ## 3 Results
 
 Every figure below comes from one `signoff run signoff/pwdc.toml` in a clean
