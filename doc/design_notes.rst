@@ -209,7 +209,11 @@ models.
    deck to 2.6 us stopped at 1.15 us with abstol raised to 1e-10 or with a
    1 Tohm shunt on every node, and at 2.00 or 2.05 us with the sparse solver
    or KLU. Trapezoidal integration reached 2.6 us, so the chip bench alone
-   uses it. The cause has not been traced.
+   uses it, but the next CI run stopped at 3.15 us, also on a clock edge.
+   In a run stopped at 1.15 us the clock input was halfway up and the clock
+   gate's latch was switching, while IREF, the switched supply and the
+   header gate were quiet. The cause has not been traced, and the chip rows
+   stand in ``signoff/pending`` as not measured.
 
 5. Simulation time
 ==================
