@@ -162,7 +162,7 @@ models.
    and the running pulse toggled the steering driver's input buffer. The
    synchroniser's clock is now gated by PD, the driver's pulse buffer has its
    own rail cut in power-down, and the header is 10 um stacked. The sign-off
-   run gives 1.42 uA at fast_hot.
+   run of commit 5e5ca16 gives 1.45 uA at fast_hot.
 
 4.6 Chip run stopped with a time step too small at node iref_pin
    The first ``chip`` run at typical stopped at 4.85 us. The IREF pin had only
@@ -185,9 +185,9 @@ models.
    through the plates and the orientation gates held OUT off its reset level.
    In power-down the integrator now holds OUT, and through the PMOS switch
    halves S and the plates, at VDDA. At wake-up the plates fall, the kick is
-   downward and the switches recover fast. ``wakeup`` (``signoff sim``, one
-   corner a run, schematic) gives 0.84 us at typical, 1.29 us at slow_cold and
-   0.62 us at fast_hot.
+   downward and the switches recover fast. The sign-off run in a clean clone
+   of commit 5e5ca16 gives 0.84 us at typical, 1.30 us at slow_cold and
+   0.63 us at fast_hot (``wakeup``, schematic).
 
 4.9 Output sink leaked 0.6 uA with OUT held high
    The first run of ``powerdown`` at fast_hot with OUT at VDDA gave 2.04 uA.
@@ -212,8 +212,11 @@ models.
    uses it, but the next CI run stopped at 3.15 us, also on a clock edge.
    In a run stopped at 1.15 us the clock input was halfway up and the clock
    gate's latch was switching, while IREF, the switched supply and the
-   header gate were quiet. The cause has not been traced, and the chip rows
-   stand in ``signoff/pending`` as not measured.
+   header gate were quiet. An ideal resistor in place of the kit resistor on
+   IREF stopped at the same edge, and so did a run with a resistive probe
+   node placed ahead of IREF in the netlist, which ngspice did not name
+   instead. The cause has not been traced, and the chip rows stand in
+   ``signoff/pending`` as not measured.
 
 5. Simulation time
 ==================

@@ -77,7 +77,8 @@ its row in ``signoff/pending`` is given instead.
      - Top level could not be built
      - Pair in the core, ports listed with both polarities, plates brought out
        for the comparator.
-     - The ``chip`` netlist builds and converts.
+     - The ``chip`` netlist builds and runs, but stops 3.15 us in (pending,
+       design notes 4.11); ``conversion`` converts with the same blocks.
    * - R9
      - Minimum-length transmission gates at mid-rail are dead at slow_cold.
      - Breaks ``code_error`` at slow_cold
@@ -107,8 +108,9 @@ its row in ``signoff/pending`` is given instead.
        two clock edges after release.
      - Row ``case_pd_release_wake``: ``chip`` at typical starts in power-down
        and converts after PD falls, with the logic as transistors behind its
-       header. ``powerdown`` counts the two always-on flip-flops. No run
-       forces a random power-up state of the switched logic.
+       header. The row is pending because that run stops 3.15 us in.
+       ``powerdown`` counts the two always-on flip-flops. No run forces a
+       random power-up state of the switched logic.
    * - S2
      - Sensing OUT against S puts the orientation gates' resistance in series
        with 0.45 uA, so the crossing is seen about 3 LSB early at slow_cold.

@@ -79,30 +79,32 @@ because the self-checking logic testbench is on the pending list.
 ## 3 Results
 
 Every figure below comes from one `signoff run signoff/pwdc.toml` in a clean
-clone of this tree (the CI command), on the schematic with estimated wire loads
-and the kit's models. Nothing is drawn or extracted yet, and no figure comes
-from the real-number model, which is not built yet. The corners are typical
-(tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, MIM -10 %) and fast_hot
-(ff, 1.32 V, 125 C, MIM +10 %).
+clone of commit 5e5ca16 through `.ci/run` (the CI command), on the schematic
+with estimated wire loads and the kit's models. Nothing is drawn or extracted
+yet, and no figure comes from the real-number model, which is not built yet.
+The corners are typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C,
+MIM -10 %) and fast_hot (ff, 1.32 V, 125 C, MIM +10 %).
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | code_error at 6.25 % (LSB) | at most 2 | 0 | 0 | 1 | conversion |
 | code_error at 50 % (LSB) | at most 2 | 0 | 0 | 0 | conversion |
 | code_error at 93.75 % (LSB) | at most 2 | 0 | 1 | 0 | conversion |
-| function_typical at 6.25 % (LSB) | at most 2 | not recorded (1) | | | chip |
-| power (uW) | at most 200 | not recorded (1) | | | chip |
-| wakeup (us) | at most 2 | 1.74 | 2.62 (unmet) | 1.46 | wakeup |
+| function_typical at 6.25 % (LSB) | at most 2 | not measured (1) | | | chip |
+| power (uW) | at most 200 | not measured (1) | | | chip |
+| wakeup (us) | at most 2 | 0.84 | 1.30 | 0.63 | wakeup |
 | VCM error against VDDA/2 (mV) | within 20 | 1.9 | 4.1 | 1.6 | wakeup |
-| powerdown_current (uA) | at most 2 | 0.07 | not measured (no operating point) | 1.42 | powerdown |
-| integrator_pm_reset (deg) | at least 55 | 95.7 | 99.9 | 91.2 | integrator_ac |
-| integrator_pm_integrate (deg) | at least 55 | 93.5 | 90.7 | 91.2 | integrator_ac |
+| powerdown_current (uA) | at most 2 | 0.07 | 0.04 | 1.45 | powerdown |
+| integrator_pm_reset (deg) | at least 55 | 95.4 | 99.6 | 91.0 | integrator_ac |
+| integrator_pm_integrate (deg) | at least 55 | 93.3 | 90.4 | 91.0 | integrator_ac |
 | loops_pm (deg) | at least 55 | 62.9 | 61.8 | 65.8 | loops_ac |
 | comparator_noise at 125 C (mV rms, estimate from .noise) | at most 0.5 | 0.41 | 0.40 | 0.41 | comparator_noise |
 
-(1) The chip run (every block and the synthesised logic as transistors) had
-not finished when this table was written. It needs about 75 minutes of CPU at
-typical, so CI starts it together with the conversions.
+(1) The chip run (every block and the synthesised logic as transistors) stops
+3.15 us in, at a clock edge during wake-up, with a time step too small. The
+three chip rows stand in `signoff/pending` as not measured. The conversion
+bench, with the same analog netlists and the logic in Icarus, gives the codes
+above.
 
 The rows of the model (model_agreement, code_error_mismatch, dnl) and of the
 logic sign-off (logic_bench, reset_test and the flow's rows) have no bench yet
