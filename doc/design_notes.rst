@@ -213,10 +213,22 @@ models.
    In a run stopped at 1.15 us the clock input was halfway up and the clock
    gate's latch was switching, while IREF, the switched supply and the
    header gate were quiet. An ideal resistor in place of the kit resistor on
-   IREF stopped at the same edge, and so did a run with a resistive probe
-   node placed ahead of IREF in the netlist, which ngspice did not name
-   instead. The cause has not been traced, and the chip rows stand in
-   ``signoff/pending`` as not measured.
+   IREF, or no pin capacitance on IREF, stopped at the same edge. With IREF
+   held by a voltage source the run passed 1.15 us and stopped at 1.25 us,
+   naming the clock input instead, while a probe node fed only through
+   resistors was never named. The failed test therefore reaches every node
+   coupled to the circuit, which points to a device evaluation at the clock
+   edge rather than to IREF. Gear limited to first order (backward Euler)
+   passed 1.3 us in twice the CPU time. The cause has not been traced, and
+   the chip rows stand in ``signoff/pending`` as not measured.
+
+4.12 Power reading never ran
+   ``chip`` read its power with ``source`` from a control block. ngspice reads
+   a sourced file as a netlist, so the ``let`` line was taken for an inductor
+   and no figure came out. No chip run had reached the end, so it went
+   unseen. The reading is now a ``.control`` block in ``measure_power.inc``,
+   included after the block that runs the analysis, and a known-answer case
+   (180 uW from 100 uA and 50 uA at 1.2 V) and a case without VALID test it.
 
 5. Simulation time
 ==================
