@@ -49,12 +49,13 @@ cl7 code7 0 20f
 clv valid 0 20f
 clb busy 0 20f
 
-* Only the measured nodes are kept, because the whole netlist would hold
-* gigabytes over one conversion.
 * Gear integration stopped this run with a time step too small at clock
 * edges in wake-up, at 1.15, 2.00 or 2.05 us depending on the solver
-* options. Trapezoidal integration passed the same edges.
+* options. Trapezoidal integration passed those edges but stops at 3.15 us.
 .option method=trap
+
+* Only the measured nodes are kept, because the whole netlist would hold
+* gigabytes over one conversion.
 .save v(valid) v(busy) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdda) i(vddd)
 .tran 0.5n {tstop}
 .csparam vdd={vdd}
