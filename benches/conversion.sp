@@ -7,6 +7,7 @@
 
 .param duty=0.5
 .param phase=13.7n
+.param edge=0.5n
 .param tstop='(300 + 256*duty)*100n'
 
 * The IP starts in power-down and converts after PD falls at 300 ns.
@@ -22,7 +23,8 @@ ciref iref_pin 0 1p
 * The pulse runs at twice the clock, locked in frequency at an arbitrary phase.
 vclk  clk_src   0 pulse(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)
 rclk  clk_src   clk 1k
-vpul  pulse_src 0 pulse(0 {vdd} {phase} 0.5n 0.5n {duty*50n - 0.5n} 50n)
+* The width at half swing is exactly duty x 50 ns for any edge time.
+vpul  pulse_src 0 pulse(0 {vdd} {phase} {edge} {edge} {duty*50n - edge} 50n)
 rpul  pulse_src pulse 1k
 vrst  rst_src   0 pwl(0 0 200n 0 200.5n {vdd})
 rrst  rst_src   rst_n 1k
