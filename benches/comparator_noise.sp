@@ -5,15 +5,19 @@
 
 * The figure is an estimate from .noise, because ngspice has no periodic noise
 * analysis and its devices are silent in transient. The preamplifier noise at
-* its outputs is integrated over its own bandwidth and divided by its gain, the
-* kT/C of both auto-zero capacitors is added in quadrature, and so is the latch.
+* its outputs is integrated over its own bandwidth and divided by its gain. The
+* noise sampled across the input capacitors when auto-zero opens is added in
+* quadrature. It holds the kT/C of both capacitors and the preamplifier's own
+* noise in its diode phase, and the analytic kT/C is printed beside it.
 *
 * The held gates have no DC path in the compare phase. A noiseless 1 Gohm copy
 * of each drain sets them to the auto-zero level, and noise below 3 kHz is left
 * out because auto-zero cancels it within the 52 us hold.
 *
-* The StrongARM latch cannot be seen by .noise. Its input noise is taken as
-* 1 mV rms and divided by the measured preamplifier gain.
+* The StrongARM latch cannot be seen by .noise, because it has no gain at a DC
+* operating point: at its balance point with the strobe high the cross pair
+* makes the small-signal gain from its inputs about -gm_in/gm_cross. Its input
+* noise is taken as 1 mV rms and divided by the measured preamplifier gain.
 
 .option sparse
 
@@ -39,6 +43,21 @@ Xdut VDDA 0 inp inn 0 VDDA 0 decision ib 0 comparator
 Cdec decision 0 5f
 
 * ------------------------------------------------------------------------------
+* Comparator auto-zeroing
+* ------------------------------------------------------------------------------
+* The charge frozen on each input capacitor is what auto-zero keeps, so the
+* sampled figure is taken across the capacitors. The plates are driven from
+* low impedance in the IP, and the source resistors here are noiseless.
+Vin_az  inp_az_src cm dc 0 ac 1
+Rinp_az inp_az_src inp_az 10k noisy=0
+Rinn_az cm         inn_az 10k noisy=0
+Xaz VDDA 0 inp_az inn_az VDDA 0 0 decision_az ib_az 0 comparator
+Ib_az VDDA ib_az 1u
+Cdec_az decision_az 0 5f
+Eacross_p across_p 0 xaz.gp inp_az 1
+Eacross_n across_n 0 xaz.gn inn_az 1
+
+* ------------------------------------------------------------------------------
 * Auto-zero level on the held gates
 * ------------------------------------------------------------------------------
 Ehp hold_p 0 xdut.on 0 1
@@ -54,14 +73,20 @@ noise v(xdut.op, xdut.on) vin dec 20 3k 10g
 setplot noise1
 let output_power = integ(onoise_spectrum^2)
 let output_rms = sqrt(output_power[length(output_power) - 1])
+noise v(across_p, across_n) vin_az dec 20 3k 10g
+setplot noise3
+let sampled_power = integ(onoise_spectrum^2)
+let sampled_rms = sqrt(sampled_power[length(sampled_power) - 1])
 ac lin 1 1e6 1e6
 let preamp_gain = mag(v(xdut.op) - v(xdut.on))
 let preamp_rms_mv = 1e3 * noise1.output_rms / preamp_gain
 let ktc_rms_mv = 1e3 * sqrt(2 * 1.380649e-23 * op1.kelvin / op1.cin_farad)
+let sampled_rms_mv = 1e3 * noise3.sampled_rms
 let latch_rms_mv = 1.0 / preamp_gain
-let input_rms_mv = sqrt(preamp_rms_mv^2 + ktc_rms_mv^2 + latch_rms_mv^2)
+let input_rms_mv = sqrt(preamp_rms_mv^2 + sampled_rms_mv^2 + latch_rms_mv^2)
 print preamp_gain
 print preamp_rms_mv
+print sampled_rms_mv
 print ktc_rms_mv
 print latch_rms_mv
 print input_rms_mv

@@ -4,82 +4,92 @@
 * ==============================================================================
 
 * The loop closes inside integrator_core, so it is driven at the amplifier's
-* non-inverting input instead. With VCM from an ideal 1 V AC source the summing
-* node returns H = T / (1 + T), and T = H / (1 - H). The amplifier's common-mode
-* gain spoils this below about 10 kHz, so loop gain is reported at 100 kHz. Near
-* crossover it agrees with a series break at INN to within a few degrees.
+* non-inverting input instead. Each copy has its own bias mirror, VCM buffer,
+* sink, steering driver and comparator load. The amplifier's input VCM_AMP
+* takes its DC level from the real buffer through 1 GH and a 1 V AC drive
+* through 1 F, so nothing else sees the drive. The summing node returns
+* H = T / (1 + T), and T = H / (1 - H). The amplifier's common-mode gain spoils
+* this below about 10 kHz, so loop gain is reported at 100 kHz. Near crossover
+* it agrees with a series break at INN to within a few degrees.
 
 * In integration the comparator's auto-zero nodes float and the operating point
 * does not converge at slow_cold. A 10 Gohm shunt on every node gives them a DC
 * level and moves the phase margins by less than a degree.
 .option rshunt=1e10
 
-.param vcm={vdd/2}
 .param fs={0.34 - 0.3*(vdd-1.2)}
 
 * ------------------------------------------------------------------------------
-* Supplies and levels
+* One copy of the analog blocks around the integrator
+* ------------------------------------------------------------------------------
+* DEINT high holds STEER at the driver's own high level, so the integrating
+* copies carry the sink current into S as in de-integration.
+.subckt integrator_system VDDA VSS IREF DEINT S OUT VCM_AMP
++ PHI_A PHI_A_B PHI_B PHI_B_B RESET RESET_B AZ AZ_B
+XBIAS VDDA VSS IREF VSS IB_STEER IB_DRV IB_AMP IB_CMP IB_VCM bias_mirror
+XV    VDDA VSS VCM IB_VCM VSS vcm_buffer
+XS    VDDA VSS TAIL DUMP VCM IB_STEER VSS steering_cell
+XD    VDDA VSS VSS VSS DEINT STEER STEER_B VCM IB_DRV VSS steering_driver
+XCORE VDDA VSS S OUT CAP_P CAP_N DUMP TAIL VCM_AMP STEER STEER_B
++     PHI_A PHI_A_B PHI_B PHI_B_B RESET RESET_B IB_AMP VSS integrator_core
+XCMP  VDDA VSS CAP_N CAP_P AZ AZ_B VSS DECISION IB_CMP VSS comparator
+Lvcm  VCM VCM_AMP 1G
+Cw_vcm VCM    VSS 0.5p  $ wire estimate
+Cw_dump DUMP  VSS 20f   $ wire estimate
+Cw_ib1 IB_STEER VSS 50f $ wire estimate
+Cw_ib2 IB_DRV VSS 50f   $ wire estimate
+Cw_ib3 IB_AMP VSS 50f   $ wire estimate
+Cw_ib4 IB_CMP VSS 50f   $ wire estimate
+Cw_ib5 IB_VCM VSS 50f   $ wire estimate
+.ends integrator_system
+
+* ------------------------------------------------------------------------------
+* Supplies and drive
 * ------------------------------------------------------------------------------
 Vdda VDDA 0 {vdd}
 Vhi  hi   0 {vdd}
 Vlo  lo   0 0
-Vdmp dump 0 {vcm}
+Rhi  hi   deint_hi 1k
+Rlo  lo   deint_lo 1k
+Vac  ac_in 0 dc 0 ac 1
+
+* One 1 uA reference per copy, as at the IP's pin.
+Iref_r  VDDA iref_r  1u
+Iref_a  VDDA iref_a  1u
+Iref_at VDDA iref_at 1u
+Iref_b  VDDA iref_b  1u
+Iref_bb VDDA iref_bb 1u
 
 * ------------------------------------------------------------------------------
-* Reset, unity gain through the reset gate
+* Reset, unity gain through the reset gate, comparator auto-zeroing
 * ------------------------------------------------------------------------------
-Vcm_r  vcm_r 0 dc {vcm} ac 1
-Ib_r   VDDA ib_r 1u
-Ic_r   VDDA ibc_r 1u
-It_r   tail_r 0 0.45u
-Xcore_r VDDA 0 s_r out_r capp_r capn_r dump tail_r vcm_r lo hi
-+ hi lo lo hi hi lo ib_r lo integrator_core
-Xcmp_r VDDA 0 capn_r capp_r hi lo lo dec_r ibc_r lo comparator
+Xsys_r VDDA 0 iref_r deint_lo s_r out_r vcm_r hi lo lo hi hi lo hi lo integrator_system
+Cac_r  ac_in vcm_r 1
 
 * ------------------------------------------------------------------------------
 * Integrating, orientation A at mid span and at the top
 * ------------------------------------------------------------------------------
 * A 1 GH inductor from OUT to S sets the operating point and is open above 1 kHz.
-Vcm_a  vcm_a 0 dc {vcm} ac 1
-Ib_a   VDDA ib_a 1u
-Ic_a   VDDA ibc_a 1u
-It_a   tail_a 0 0.45u
+Xsys_a VDDA 0 iref_a deint_hi s_a out_a vcm_a hi lo lo hi lo hi lo hi integrator_system
+Cac_a  ac_in vcm_a 1
 Lf_a   out_a s_a 1G
-Xcore_a VDDA 0 s_a out_a capp_a capn_a dump tail_a vcm_a hi lo
-+ hi lo lo hi lo hi ib_a lo integrator_core
-Xcmp_a VDDA 0 capn_a capp_a lo hi lo dec_a ibc_a lo comparator
 
-Vcm_at vcm_at 0 dc {vcm} ac 1
-Ib_at  VDDA ib_at 1u
-Ic_at  VDDA ibc_at 1u
-It_at  tail_at 0 0.45u
+Xsys_at VDDA 0 iref_at deint_hi s_at out_at vcm_at hi lo lo hi lo hi lo hi integrator_system
+Cac_at ac_in vcm_at 1
 Vo_at  out_at fb_at {fs}
 Lf_at  fb_at s_at 1G
-Xcore_at VDDA 0 s_at out_at capp_at capn_at dump tail_at vcm_at hi lo
-+ hi lo lo hi lo hi ib_at lo integrator_core
-Xcmp_at VDDA 0 capn_at capp_at lo hi lo dec_at ibc_at lo comparator
 
 * ------------------------------------------------------------------------------
 * Integrating, orientation B at mid span and at the bottom
 * ------------------------------------------------------------------------------
-Vcm_b  vcm_b 0 dc {vcm} ac 1
-Ib_b   VDDA ib_b 1u
-Ic_b   VDDA ibc_b 1u
-It_b   tail_b 0 0.45u
+Xsys_b VDDA 0 iref_b deint_hi s_b out_b vcm_b lo hi hi lo lo hi lo hi integrator_system
+Cac_b  ac_in vcm_b 1
 Lf_b   out_b s_b 1G
-Xcore_b VDDA 0 s_b out_b capp_b capn_b dump tail_b vcm_b hi lo
-+ lo hi hi lo lo hi ib_b lo integrator_core
-Xcmp_b VDDA 0 capn_b capp_b lo hi lo dec_b ibc_b lo comparator
 
-Vcm_bb vcm_bb 0 dc {vcm} ac 1
-Ib_bb  VDDA ib_bb 1u
-Ic_bb  VDDA ibc_bb 1u
-It_bb  tail_bb 0 0.45u
+Xsys_bb VDDA 0 iref_bb deint_hi s_bb out_bb vcm_bb lo hi hi lo lo hi lo hi integrator_system
+Cac_bb ac_in vcm_bb 1
 Vo_bb  fb_bb out_bb {fs}
 Lf_bb  fb_bb s_bb 1G
-Xcore_bb VDDA 0 s_bb out_bb capp_bb capn_bb dump tail_bb vcm_bb hi lo
-+ lo hi hi lo lo hi ib_bb lo integrator_core
-Xcmp_bb VDDA 0 capn_bb capp_bb lo hi lo dec_bb ibc_bb lo comparator
 
 * ------------------------------------------------------------------------------
 * Analysis
