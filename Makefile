@@ -9,7 +9,7 @@ export TMPDIR   ?= /tmp
 LOGIC_PORTS := clk pd rst_n convert decision code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 \
                valid overflow busy window deint strobe phi_a phi_b reset_switch auto_zero
 
-.PHONY: all setup gmid sizes synth cosim check test signoff conversion clean
+.PHONY: all setup gmid sizes synth cosim check test signoff crossed conversion clean
 
 all: setup gmid synth cosim
 
@@ -61,10 +61,16 @@ check: all
 conversion: all
 	signoff sim signoff/pwdc.toml conversion --corner typical --at duty=0.5
 
-# Ten workers start the long chip run together with the nine conversions,
-# so it is not left until a conversion ends.
+# Every configuration in signoff/ but the locked limits, on eight workers.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run signoff/pwdc.toml -j 10
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config -j 8 || status=1; done; exit $$status
+
+# Short benches at crossed corners, outside CI
+crossed: all
+	signoff run runs/crossed.toml -j 4
 
 test: check signoff
 

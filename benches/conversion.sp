@@ -8,7 +8,11 @@
 .param duty=0.5
 .param phase=13.7n
 .param edge=0.5n
-.param tstop='(300 + 256*duty)*100n'
+.param period=100n
+* A 2 ns step cap gave the same code as 0.5 ns at typical and 6.25 %, with the
+* fractional errors 0.003 LSB apart, in 22 % less CPU time.
+.param tmax=2n
+.param tstop='(300 + 256*duty)*period'
 
 * The IP starts in power-down and converts after PD falls at 300 ns.
 
@@ -21,7 +25,7 @@ ciref iref_pin 0 1p
 
 * clock and pulse through 1 kOhm with 0.5 ns edges
 * The pulse runs at twice the clock, locked in frequency at an arbitrary phase.
-vclk  clk_src   0 pulse(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)
+vclk  clk_src   0 pulse(0 {vdd} {period/2} 0.5n 0.5n {period/2 - 0.5n} {period})
 rclk  clk_src   clk 1k
 * The width at half swing is exactly duty x 50 ns for any edge time.
 vpul  pulse_src 0 pulse(0 {vdd} {phase} {edge} {edge} {duty*50n - edge} 50n)
@@ -61,5 +65,21 @@ cl6 code6 0 20f
 cl7 code7 0 20f
 clv valid 0 20f
 
-.tran 0.5n {tstop}
+.tran 0.5n {tstop} 0 {tmax}
+.csparam vdd={vdd}
+.csparam duty={duty}
+.csparam period={period}
+
+.control
+run
+let deint_level = v(deint)
+let az_level = v(xcore.az)
+let plate = v(xcore.cap_n) - v(xcore.cap_p)
+let gate = v(xcore.xcmp.gp) - v(xcore.xcmp.gn)
+.endc
+.include measure_fraction.inc
+* Batch mode would run the analysis again after the control blocks.
+.control
+quit
+.endc
 .end
