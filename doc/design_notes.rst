@@ -250,3 +250,40 @@ models.
    the first CI run with eight workers the sign-off started the nine
    conversions first, whatever the chip's place in the configuration, so CI
    now runs ten workers and the chip run starts with them.
+
+6. Benches
+==========
+
+6.1 Planted amplifier fault no longer applied
+   The Miller-capacitor patch was written before the output sink got its
+   source switch (note 4.9). Its context no longer matched, ``patch``
+   applied it only with fuzz and ``git apply`` refused it. The patch is now
+   generated from the current netlist and applies cleanly.
+
+6.2 Ideal elements around the integrator in ``integrator_ac``
+   The bench fed VCM and DUMP from ideal sources, sank 0.45 uA with an
+   ideal current source and held STEER at VDDA, which put the steering
+   device in triode and hung the sink node on S. Each copy now has its own
+   bias mirror, VCM buffer, sink, steering driver (DEINT high, so STEER sits
+   at the driver's own high level) and comparator. The amplifier's input is
+   a separate node held by the real buffer through 1 GH and driven through
+   1 F, so the drive reaches no other block. A run at typical gave 95.6
+   degrees in reset and 93.8 degrees integrating, against 95.4 and 93.3
+   with the ideal elements.
+
+6.3 Latch noise cannot be taken from .noise
+   With the strobe high and equal inputs, the latch's operating point is its
+   balance point, where the cross pair makes the small-signal gain from its
+   inputs about -gm_in/gm_cross (0.15 from the comparator input at fast_hot).
+   The output noise over that gain read 6.7 mV rms, and the input-referred
+   density over the 0.18 ns integration phase read 26 mV rms, neither of
+   which describes a decision. The latch term stays an assumed 1 mV rms at
+   its input, divided by the preamplifier gain. The noise sampled across the
+   input capacitors when auto-zero opens is now simulated: 0.101 mV rms at
+   fast_hot, against 0.100 mV of analytic kT/C.
+
+6.4 Conversion step cap
+   ``conversion`` at typical and 6.25 % gave code 16 with a 0.5 ns and a
+   2 ns step cap. The plate error was -0.136 and -0.139 LSB, and the
+   comparator error -0.139 and -0.142 LSB. The 2 ns cap took 1,063 s of CPU
+   against 1,361 s and is now the bench's default.
