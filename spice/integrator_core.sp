@@ -80,13 +80,4 @@ XC30  CAP_P CAP_N cap_cmim w=25.77e-6 l=25.77e-6
 XC31  CAP_P CAP_N cap_cmim w=25.77e-6 l=25.77e-6
 XC32  CAP_P CAP_N cap_cmim w=25.77e-6 l=25.77e-6
 
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-Cw_s     S     VSS 15f
-Cw_out   OUT   VSS 15f
-Cw_cap_p CAP_P VSS 150f $ shield under the array to substrate
-Cw_cap_n CAP_N VSS 5f
-Cw_tail  TAIL  VSS 2f
-
 .ends integrator_core
