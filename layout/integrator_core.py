@@ -370,10 +370,16 @@ class Row:
 
 
 def order_nets(terminals):
+    # CAP_N takes the track nearest the devices, with CAP_P beside it, so its
+    # drops stay short and only CAP_P runs alongside.
     order = []
     for x, _, net in sorted(terminals):
         if net not in order:
             order.append(net)
+    for net in ("CAP_P", "CAP_N"):
+        if net in order:
+            order.remove(net)
+            order.insert(0, net)
     return order
 
 
@@ -523,8 +529,10 @@ def main():
     spine_nets = sorted(net for net, count in appearances.items()
                         if (count > 1 or net in ("OUT", "compensation")) and net not in LOCAL_COLUMNS)
     column_x = {net: -1.5 - index * SPINE_PITCH for index, net in enumerate(spine_nets)}
-    for index, net in enumerate(LOCAL_COLUMNS):
-        column_x[net] = rows_right + 2.0 + index * 1.2
+    switches_right = max(row.x_right for row in rows if row.name.startswith("switch"))
+    column_x["CAP_N"] = switches_right + 3.0
+    column_x["CAP_P"] = column_x["CAP_N"] - 1.4
+    plate_holes = []
     column_span = {}
 
     # tracks
@@ -536,6 +544,10 @@ def main():
             if net in column_x:
                 xs.append(column_x[net])
                 canvas.via3(column_x[net], y_track)
+                if net == "CAP_N":
+                    canvas.via4(column_x[net], y_track)
+                    canvas.rect(METAL4, column_x[net] - 0.25, y_track - 0.2, column_x[net] + 0.25, y_track + 0.2)
+                    plate_holes.append(y_track)
                 low, high = column_span.get(net, (y_track, y_track))
                 column_span[net] = (min(low, y_track), max(high, y_track))
             x0, x1 = min(xs) - 0.145, max(xs) + 0.145
@@ -598,26 +610,44 @@ def main():
         canvas.rect(METAL4, shield[0], y0, shield[2], y1)
     canvas.rect(METAL4, shield[0], shield[1], shield[0] + 3.0, shield[3])
     canvas.rect(METAL4, shield[2] - 3.0, shield[1], shield[2], shield[3])
-    canvas.rect(METAL5, exit_x - 0.4, shield[1] - 1.6, exit_x + 0.4, row1_y + 2.0)
-    canvas.via4(exit_x, shield[1] - 1.2)
-    canvas.label("Metal5", "CAP_N", exit_x - 0.4, shield[1] - 1.6, exit_x + 0.4, shield[1] - 0.8)
-    low, high = column_span["CAP_N"]
-    column_span["CAP_N"] = (low, shield[1] - 1.2)
-    low, high = column_span["CAP_P"]
-    column_span["CAP_P"] = (low, shield[1] + 0.5)
 
-    # columns
+    # Metal3 on CAP_P under each cut keeps the plates' fringe off the substrate.
+    for y_cut in cuts:
+        canvas.rect(METAL3, shield[0] + 0.5, y_cut - 1.0, shield[2] - 0.5, y_cut + 1.0)
+        for x in (shield[0] + 1.5, shield[2] - 1.5):
+            for dy in (-0.6, 0.0, 0.6):
+                canvas.via3(x, y_cut + dy)
+
+    # plate columns
+    # CAP_N rises in Metal5 over a wide Metal4 column on CAP_P, which takes its
+    # coupling into C; the column is holed where CAP_N steps down to a track.
+    low, _ = column_span.pop("CAP_N")
+    canvas.rect(METAL5, exit_x - 0.4, low - 0.145, exit_x + 0.4, row1_y + 2.0)
+    canvas.label("Metal5", "CAP_N", exit_x - 0.4, low - 0.145, exit_x + 0.4, low + 0.6)
+    low, _ = column_span.pop("CAP_P")
+    bottom = min(low, min(plate_holes)) - 0.8
+    top_edge = shield[1] + 0.5
+    canvas.rect(METAL4, exit_x - 2.0, bottom, exit_x - 0.55, top_edge)
+    canvas.rect(METAL4, exit_x + 0.55, bottom, exit_x + 1.4, top_edge)
+    edges = [bottom] + [edge for y_hole in sorted(plate_holes) for edge in (y_hole - 0.55, y_hole + 0.55)] + [top_edge]
+    for y0, y1 in zip(edges[0::2], edges[1::2]):
+        canvas.rect(METAL4, exit_x - 0.55, y0, exit_x + 0.55, y1)
+    column_span["CAP_P"] = (bottom + 0.145, bottom + 1.0)
+
+    # spine columns
     for net, (low, high) in column_span.items():
+        if net == "CAP_P":
+            continue
         x = column_x[net]
         canvas.rect(METAL4, x - SPINE_WIDTH / 2, low - 0.145, x + SPINE_WIDTH / 2, high + 0.145)
 
     # ports
     for net in PORTS:
         if net in column_x:
-            x = column_x[net]
-            low, high = column_span[net]
             if net == "CAP_N":
                 continue
+            x = column_x[net]
+            low, high = column_span[net]
             canvas.label("Metal4", net, x - SPINE_WIDTH / 2, low - 0.145, x + SPINE_WIDTH / 2, low + 0.6)
             continue
         spots = [(side, name, n) for (side, name, n) in track_of if n == net]
