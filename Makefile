@@ -9,9 +9,9 @@ export TMPDIR   ?= /tmp
 LOGIC_PORTS := clk pd rst_n convert decision code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 \
                valid overflow busy window deint strobe phi_a phi_b reset_switch auto_zero
 
-.PHONY: all setup gmid sizes synth cosim check test signoff conversion clean
+.PHONY: all setup gmid sizes synth cosim layout check test signoff conversion clean
 
-all: setup gmid synth cosim
+all: setup gmid synth cosim layout
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -51,6 +51,15 @@ build/rtl/pwdc_control.vvp: rtl/pwdc_control.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s pwdc_control -o $@ rtl/pwdc_control.sv $(KITV)/sg13g2_stdcell.v $(KITV)/sg13g2_udp.v \
 	    2> build/rtl/iverilog.log || (cat build/rtl/iverilog.log; exit 1)
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+layout: build/layout/integrator_core.gds
+
+build/layout/integrator_core.gds: layout/integrator_core.py layout/pcells.py
+	@$(PYTHON) -c "import gdstk" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check gdstk
+	$(PYTHON) layout/integrator_core.py --out $@
 
 # ------------------------------------------------------------------------------
 # Checks
