@@ -446,6 +446,11 @@ def draw_array(canvas, unit, x0, y0, columns, rows, exit_column):
                         for dy in (-0.9, 0.9):
                             canvas.square(VIA4, mx + 0.8, my + dy, 0.19)
 
+    # One Metal5 sheet under the active units leaves CAP_N only its outline to
+    # fringe from; open gaps between plates fringed about 2 fF to the substrate.
+    canvas.rect(METAL5, x0 + CAP_PITCH + plate[0], y0 + CAP_PITCH + plate[1],
+                x0 + (columns - 2) * CAP_PITCH + plate[2], y0 + (rows - 2) * CAP_PITCH + plate[3])
+
     extent = (x0 + plate[0], y0 + plate[1], x0 + (columns - 1) * CAP_PITCH + plate[2],
               y0 + (rows - 1) * CAP_PITCH + plate[3])
     _, row1_y = centre(exit_column, 1)
@@ -530,7 +535,7 @@ def main():
                         if (count > 1 or net in ("OUT", "compensation")) and net not in LOCAL_COLUMNS)
     column_x = {net: -1.5 - index * SPINE_PITCH for index, net in enumerate(spine_nets)}
     switches_right = max(row.x_right for row in rows if row.name.startswith("switch"))
-    column_x["CAP_N"] = switches_right + 3.0
+    column_x["CAP_N"] = switches_right + 1.6
     column_x["CAP_P"] = column_x["CAP_N"] - 1.4
     plate_holes = []
     column_span = {}
@@ -596,7 +601,7 @@ def main():
     columns, array_rows, exit_column = 10, 6, 1
     gap_centre = (plate[2] + CAP_PITCH + plate[0]) / 2
     array_x = column_x["CAP_N"] - exit_column * CAP_PITCH - gap_centre
-    array_y = rows_top + 4.0 - plate[1]
+    array_y = rows_top + 2.5 - plate[1]
     extent, exit_x, row1_y = draw_array(canvas, unit, array_x, array_y, columns, array_rows, exit_column)
     assert abs(exit_x - column_x["CAP_N"]) < 1e-6
 
