@@ -38,7 +38,6 @@ TOPMETAL1 = (126, 0)
 NWELL     = (31, 0)
 PSD       = (14, 0)
 PIN_LAYER = {"Metal3": (30, 2), "Metal4": (50, 2), "Metal5": (67, 2)}
-DRAW_OF   = {"Metal3": METAL3, "Metal4": METAL4, "Metal5": METAL5}
 
 # ------------------------------------------------------------------------------
 # Routing pitches
@@ -209,16 +208,10 @@ class Canvas:
     def square(self, layer, x, y, side):
         self.rect(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 
-    def via1(self, x, y, vertical=True):
+    def via1(self, x, y):
         self.square(VIA1, x, y, 0.19)
         self.rect(METAL1, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-        self.m2_pad(x, y, vertical)
-
-    def m2_pad(self, x, y, vertical=True):
-        if vertical:
-            self.rect(METAL2, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
-        else:
-            self.rect(METAL2, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
+        self.rect(METAL2, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
 
     def via2(self, x, y):
         self.square(VIA2, x, y, 0.19)
@@ -234,16 +227,6 @@ class Canvas:
         self.square(VIA4, x, y, 0.19)
         self.rect(METAL4, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
         self.rect(METAL5, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-
-    def via_array(self, layer, x0, y0, x1, y1, side, space):
-        pitch = side + space
-        columns = max(1, int((x1 - x0 - side) / pitch) + 1)
-        rows = max(1, int((y1 - y0 - side) / pitch) + 1)
-        left = (x0 + x1) / 2 - (columns - 1) * pitch / 2
-        bottom = (y0 + y1) / 2 - (rows - 1) * pitch / 2
-        for column in range(columns):
-            for row in range(rows):
-                self.square(layer, left + column * pitch, bottom + row * pitch, side)
 
     def label(self, level, net, x0, y0, x1, y1):
         self.rect(PIN_LAYER[level], x0, y0, x1, y1)
@@ -365,8 +348,13 @@ class Row:
             self.bottom_terminals.append((x, y_base - 0.6, net))
 
     def channel_heights(self):
-        top_nets = {net for _, _, net in self.top_terminals}
-        bottom_nets = {net for _, _, net in self.bottom_terminals}
+        top_nets, bottom_nets = set(), {"VDDA" if self.kind == "pmos" else "VSS"}
+        for device in self.devices:
+            if device["kind"] == "rppd":
+                bottom_nets.update(device["pins"])
+                continue
+            top_nets.update(device["gates"])
+            bottom_nets.update(device["strips"])
         return len(top_nets), len(bottom_nets)
 
 
@@ -502,28 +490,16 @@ def main():
     y = 0.0
     channels = []
     for row in rows:
-        row.draw(canvas, cells, 0.0, 0.0)
-    # Terminals are known only after drawing, so rows are laid out on a trial
-    # pass and then redrawn at their final heights.
-    placed_rows = []
-    for row in rows:
         top_count, bottom_count = row.channel_heights()
-        bottom_depth = (2.6 if row.kind == "pmos" else 2.1) + bottom_count * TRACK_PITCH
-        placed_rows.append((row, y + bottom_depth, top_count, bottom_count))
-        y += bottom_depth + row.top + 1.0 + top_count * TRACK_PITCH + 0.8
-    top = gdstk.Cell("integrator_core")
-    canvas = Canvas(top)
-    for row in rows:
-        row.top_terminals.clear()
-        row.bottom_terminals.clear()
-    for row, y_base, top_count, bottom_count in placed_rows:
+        bottom_first = 2.6 if row.kind == "pmos" else 2.1
+        y_base = y + bottom_first + bottom_count * TRACK_PITCH
         row.draw(canvas, cells, 0.0, y_base)
-        bottom_first = y_base - (2.6 if row.kind == "pmos" else 2.1)
         channels.append(("bottom", row, row.bottom_terminals,
-                         [bottom_first - index * TRACK_PITCH for index in range(bottom_count)]))
+                         [y_base - bottom_first - index * TRACK_PITCH for index in range(bottom_count)]))
         top_first = y_base + row.top + 1.0
         channels.append(("top", row, row.top_terminals,
                          [top_first + index * TRACK_PITCH for index in range(top_count)]))
+        y = top_first + top_count * TRACK_PITCH + 0.8
     rows_right = max(row.x_right for row in rows)
     rows_top = y
 
