@@ -23,7 +23,7 @@ JUNCTION_EDGE = 0.1e-15    # F/um
 OVERLAP = 0.3e-15          # F/um of width
 SWITCH_L = 0.5             # mid-rail conduction at slow_cold
 RESET_W = 1.0
-PLATE_RESET_W = 2.0       # plate short, 32 pF in about 75 ns at typical
+PLATE_RESET_W = 6.0       # plate short, 3 mV to 0.02 LSB inside Reset at slow_cold
 STEERING = {"w": 1.0, "l": 0.5}
 STEERING_CURRENT = 0.45e-6
 

@@ -137,14 +137,14 @@ ROWS = [
         mos("m12", "pmos", 1.0, 0.5, ["OUT", "S"], ["RESET_B"]),
         mos("m4_m10", "pmos", 1.0, 0.5, ["S", "CAP_P", "OUT"], ["PHI_A_B", "PHI_B_B"]),
         mos("m6_m8", "pmos", 1.0, 0.5, ["OUT", "CAP_N", "S"], ["PHI_A_B", "PHI_B_B"]),
-        mos("m14", "pmos", 2.0, 0.5, ["CAP_P", "CAP_N", "CAP_P"], ["RESET_B", "RESET_B"]),
+        mos("m14", "pmos", 6.0, 0.5, ["CAP_P", "CAP_N", "CAP_P"], ["RESET_B", "RESET_B"]),
     ]),
     ("switch_n", "nmos", [
         mos("m1_m2", "nmos", 2 * STEER_W, STEER_L, ["S", "TAIL", "DUMP"], ["STEER", "STEER_B"]),
         mos("m11", "nmos", 1.0, 0.5, ["OUT", "S"], ["RESET"]),
         mos("m3_m9", "nmos", 1.0, 0.5, ["S", "CAP_P", "OUT"], ["PHI_A", "PHI_B"]),
         mos("m5_m7", "nmos", 1.0, 0.5, ["OUT", "CAP_N", "S"], ["PHI_A", "PHI_B"]),
-        mos("m13", "nmos", 2.0, 0.5, ["CAP_P", "CAP_N", "CAP_P"], ["RESET", "RESET"]),
+        mos("m13", "nmos", 6.0, 0.5, ["CAP_P", "CAP_N", "CAP_P"], ["RESET", "RESET"]),
     ]),
 ]
 

@@ -39,8 +39,8 @@ XM12  OUT          RESET_B      S            VDDA sg13_lv_pmos w=1u l=0.5u ng=1 
 
 * The plates discharge through this gate, not through the orientation gates,
 * whose resistance would leave 32 pF a time constant near 1 us.
-XM13  CAP_P        RESET        CAP_N        VSS  sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 75 ns with 32 pF at typical, 2.6 fF a plate
-XM14  CAP_P        RESET_B      CAP_N        VDDA sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XM13  CAP_P        RESET        CAP_N        VSS  sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ 3 mV to 0.02 LSB within Reset at slow_cold
+XM14  CAP_P        RESET_B      CAP_N        VDDA sg13_lv_pmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
 * ------------------------------------------------------------------------------
 * Capacitor array
