@@ -1,5 +1,5 @@
 # ==============================================================================
-# size_comparator.py : comparator sizes from gm/ID
+# size_comparator.py : comparator sizes from gm/ID and leakage targets
 # ==============================================================================
 import math
 import pathlib
@@ -7,6 +7,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import gmid  # noqa: E402
+import passives  # noqa: E402
 
 CORNER = "typical"
 
@@ -14,50 +15,59 @@ CORNER = "typical"
 # Targets
 # ------------------------------------------------------------------------------
 I_BIAS = 1e-6
-I_SIDE = 7.5e-6          # each preamplifier input device
-CROSS_RATIO = 0.85       # cross-coupled load current over diode load current
-INPUT_CAP = 1e-12        # each auto-zero capacitor
-LATCH_SIGMA = 2.8e-3     # latch offset before division by the preamplifier gain
+I_TAIL1 = 15e-6          # first stage, sets the input noise
+I_TAIL2 = 5e-6           # second stage, its noise is divided by the first gain
+LOAD_DROP = 0.3          # V across each load resistor at balance
+INPUT_DENSITY = 3.75     # uA/um at L 0.13u, the lowest VGS that keeps gate leakage small
+INPUT_L = 0.13
+LATCH_SIGMA = 2.8e-3     # latch offset before division by both stage gains
 PELGROM_AVT = 3.9e-3     # V um, kit threshold matching
+LATCH_INPUT_L = 1.0
 
-MIRROR_L, MIRROR_GMID = 1.0, 18.0   # tail keeps saturation near 0.1 V at slow_cold
-PAIR_L, PAIR_GMID = 0.5, 15.0
-LOAD_L, LOAD_GMID = 0.5, 15.0
+# Held-node capacitors. Gate leakage at fast_hot droops each held node, and
+# the later stages' droop is divided by the gain in front of them.
+C_INPUT = 3e-12
+C_SECOND = 2e-12
+C_LATCH = 2e-12
+C_BAND = 14e-15          # second-stage output, bounds the noise bandwidth
+
+# Held-gate level: a copy of the input device over a resistor
+VB_TOP = 400e3
+VB_BOTTOM = 180e3
+VB_COPY_W, VB_COPY_L = 1.0, 0.25
+
+MIRROR_L, MIRROR_GMID = 1.0, 18.0
 SWITCH_AZ_L, SWITCH_AZ_W = 0.5, 0.15
-LATCH_INPUT_L = 0.5
-
 SWITCH_L = 0.13
 LOGIC_N, LOGIC_P = 0.3, 0.6
-MIM_AREA = 1.5e-15       # F/um2, kit typical
-MIM_FRINGE = 40e-18      # F/um
-
-
-def mim_side(capacitance):
-    """Side in um of a square cap_cmim of the given capacitance."""
-    b = 4 * MIM_FRINGE / MIM_AREA
-    return math.ceil((-b + math.sqrt(b * b + 4 * capacitance / MIM_AREA)) / 2 * 10) / 10
 
 
 def design():
-    width = lambda kind, length, gm_id, current: gmid.width_um(kind, length, gm_id, current, CORNER)
-
-    # The tail is built from fingers of the diode width, as a plain width
-    # ratio does not copy narrow devices faithfully.
-    unit = width("nmos", MIRROR_L, MIRROR_GMID, I_BIAS)
-    tail_fingers = round(2 * I_SIDE / I_BIAS)
-    i_diode = I_SIDE / (1 + CROSS_RATIO)
-    i_cross = I_SIDE - i_diode
-    diode_width = width("pmos", LOAD_L, LOAD_GMID, i_diode)
+    unit = gmid.width_um("nmos", MIRROR_L, MIRROR_GMID, I_BIAS, CORNER)
+    input1 = round(I_TAIL1 / 2 * 1e6 / INPUT_DENSITY, 2)
+    input2 = round(I_TAIL2 / 2 * 1e6 / INPUT_DENSITY, 2)
+    load1 = LOAD_DROP / (I_TAIL1 / 2)
+    load2 = LOAD_DROP / (I_TAIL2 / 2)
     latch_input = math.ceil((PELGROM_AVT / LATCH_SIGMA) ** 2 / LATCH_INPUT_L * 10) / 10
+    side = passives.mim_side
+    length = passives.rhigh_length
 
     sizes = {
         "XMB1":  {"w": unit, "l": MIRROR_L},
-        "XMB2":  {"w": round(unit * tail_fingers, 2), "l": MIRROR_L},
-        "XMB3":  {"w": 4.0, "l": SWITCH_L},
-        "XM1":   {"w": width("nmos", PAIR_L, PAIR_GMID, I_SIDE), "l": PAIR_L},
-        "XM3":   {"w": diode_width, "l": LOAD_L},
-        "XM5":   {"w": round(diode_width * CROSS_RATIO, 2), "l": LOAD_L},
+        "XMB2":  {"w": round(unit * I_TAIL1 / I_BIAS, 2), "l": MIRROR_L},
+        "XMB4":  {"w": round(unit * I_TAIL2 / I_BIAS, 2), "l": MIRROR_L},
+        "XMB6":  {"w": VB_COPY_W, "l": VB_COPY_L},
+        "XR1":   {"l": length(VB_TOP)},
+        "XR2":   {"l": length(VB_BOTTOM)},
+        "XM1":   {"w": input1, "l": INPUT_L},
+        "XR6":   {"l": length(load1)},
         "XM7":   {"w": SWITCH_AZ_W, "l": SWITCH_AZ_L},
+        "XM11":  {"w": input2, "l": INPUT_L},
+        "XR8":   {"l": length(load2)},
+        "XC1":   {"w": side(C_INPUT), "l": side(C_INPUT)},
+        "XC3":   {"w": side(C_SECOND), "l": side(C_SECOND)},
+        "XC5":   {"w": side(C_LATCH), "l": side(C_LATCH)},
+        "XC7":   {"w": side(C_BAND), "l": side(C_BAND)},
         "XML1":  {"w": 0.5, "l": SWITCH_L},
         "XML2":  {"w": 1.0, "l": SWITCH_L},
         "XML3":  {"w": latch_input, "l": LATCH_INPUT_L},
@@ -73,7 +83,9 @@ def design():
         "XMI2":  {"w": LOGIC_N, "l": SWITCH_L},
         "XMP2":  {"w": LOGIC_N, "l": SWITCH_L},
     }
-    pairs = {"XM2": "XM1", "XM4": "XM3", "XM6": "XM5", "XM9": "XM7",
+    pairs = {"XM2": "XM1", "XR7": "XR6", "XM9": "XM7", "XM12": "XM11", "XR9": "XR8",
+             "XM17": "XM7", "XM19": "XM7", "XM21": "XM7", "XM23": "XM7",
+             "XC2": "XC1", "XC4": "XC3", "XC6": "XC5", "XC8": "XC7",
              "XML4": "XML3", "XML6": "XML5", "XML8": "XML7", "XML10": "XML9", "XML11": "XML9", "XML12": "XML9",
              "XMS3": "XMS1", "XMS4": "XMS2", "XMS5": "XMS1", "XMS6": "XMS1", "XMS7": "XMS2", "XMS8": "XMS2",
              "XMS9": "XMS1", "XMS10": "XMS2", "XMS11": "XMS1", "XMS12": "XMS2", "XMI3": "XMI1", "XMI4": "XMI2",
@@ -81,16 +93,11 @@ def design():
     for name, twin in pairs.items():
         sizes[name] = dict(sizes[twin])
 
-    gm_pair = PAIR_GMID * I_SIDE
-    load = LOAD_GMID * i_diode * (1 - CROSS_RATIO)
-    load += gm_pair / gmid.lookup("nmos", PAIR_L, PAIR_GMID, "gm_gds", CORNER)
-    load += LOAD_GMID * I_SIDE / gmid.lookup("pmos", LOAD_L, LOAD_GMID, "gm_gds", CORNER)
     figures = {
-        "tail fingers": tail_fingers,
-        "diode load uA": i_diode * 1e6,
-        "cross load uA": i_cross * 1e6,
-        "preamp gain": gm_pair / load,
-        "input cap side um": mim_side(INPUT_CAP),
+        "tail fingers 1": round(I_TAIL1 / I_BIAS),
+        "tail fingers 2": round(I_TAIL2 / I_BIAS),
+        "load 1 kohm": load1 / 1e3,
+        "load 2 kohm": load2 / 1e3,
         "latch input W um": latch_input,
     }
     return sizes, figures
@@ -104,7 +111,7 @@ def main():
     table, figures = design()
     print(f"{'device':8} {'W (um)':>8} {'L (um)':>8}")
     for name in sorted(table, key=lambda key: (key[:-1].rstrip("0123456789"), int("".join(c for c in key if c.isdigit())))):
-        print(f"{name:8} {table[name]['w']:8.2f} {table[name]['l']:8.2f}")
+        print(f"{name:8} {table[name].get('w', 0.5):8.2f} {table[name]['l']:8.2f}")
     for name, value in figures.items():
         print(f"{name:20} {value:8.2f}")
 

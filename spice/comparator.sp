@@ -1,5 +1,5 @@
 * ==============================================================================
-* comparator.sp : auto-zeroed preamplifier and StrongARM comparator
+* comparator.sp : two-stage offset-stored preamplifier and StrongARM latch
 * ==============================================================================
 .subckt comparator VDDA VSS INP INN AZ AZ_B STROBE DECISION IB PD
 
@@ -8,43 +8,76 @@
 * ------------------------------------------------------------------------------
 XMP1  PD_B       PD         VDDA       VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMP2  PD_B       PD         VSS        VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMB1  IB         IB         VSS        VSS  sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ diode at gm/ID 18, L 1u
-XMB2  TAIL       IB         TAIL_SW    VSS  sg13_lv_nmos w=15u l=1u ng=15 ad=5.1p as=5.1p pd=30.68u ps=30.68u $ 15 uA in fifteen fingers of the diode
-XMB3  TAIL_SW    PD_B       VSS        VSS  sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ about 10 mV at 15 uA
+XMB1  IB         IB         VSS        VSS  sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u        $ diode at gm/ID 18, L 1u
+XMB2  TAIL       IB         TAIL_SW    VSS  sg13_lv_nmos w=15u l=1u ng=15 ad=5.1p as=5.1p pd=30.68u ps=30.68u  $ 15 uA in fifteen fingers of the diode
+XMB4  TAIL2      IB         TAIL_SW    VSS  sg13_lv_nmos w=5u l=1u ng=5 ad=1.7p as=1.7p pd=10.68u ps=10.68u    $ 5 uA in five fingers of the diode
+XMB3  TAIL_SW    PD_B       VSS        VSS  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ about 10 mV at 20 uA
 
 * ------------------------------------------------------------------------------
-* Auto-zero capacitors
+* Held-gate level
 * ------------------------------------------------------------------------------
-XC1   INP        GP         cap_cmim w=25.8e-6 l=25.8e-6 $ 1 pF for kT/C and gate-leakage droop
-XC2   INN        GN         cap_cmim w=25.8e-6 l=25.8e-6 $ 1 pF for kT/C and gate-leakage droop
+* Every held gate is set to VB during auto-zero. XMB6 copies an input device
+* over the tail's VDS, so VB stays between 0.62 and 0.65 V at every corner.
+* That is high enough for the tails at slow_cold and keeps the drains above a
+* lifted gate at fast_hot.
+XR1   VDDA       VB         VSS        rhigh w=0.5e-6 l=135.3e-6                                                 $ 400 kohm
+XMB6  VB         VB         VB_S       VSS  sg13_lv_nmos w=1u l=0.25u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XR2   VB_S       VB_SW      VSS        rhigh w=0.5e-6 l=60.9e-6                                                  $ 180 kohm
+XMB5  VB_SW      PD_B       VSS        VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ power-down switch
 
 * ------------------------------------------------------------------------------
-* Preamplifier
+* First stage
 * ------------------------------------------------------------------------------
-XM1   ON         GP         TAIL       VSS  sg13_lv_nmos w=2.31u l=0.5u ng=1 ad=0.7854p as=0.7854p pd=5.3u ps=5.3u $ gm/ID 15 at 7.5 uA, small gate area for leakage
-XM2   OP         GN         TAIL       VSS  sg13_lv_nmos w=2.31u l=0.5u ng=1 ad=0.7854p as=0.7854p pd=5.3u ps=5.3u $ gm/ID 15 at 7.5 uA, small gate area for leakage
-XM3   ON         ON         VDDA       VDDA sg13_lv_pmos w=4.53u l=0.5u ng=1 ad=1.54p as=1.54p pd=9.74u ps=9.74u $ gm/ID 15 diode, 4.05 uA
-XM4   OP         OP         VDDA       VDDA sg13_lv_pmos w=4.53u l=0.5u ng=1 ad=1.54p as=1.54p pd=9.74u ps=9.74u $ gm/ID 15 diode, 4.05 uA
-XM5   ON         OP         VDDA       VDDA sg13_lv_pmos w=3.85u l=0.5u ng=1 ad=1.309p as=1.309p pd=8.38u ps=8.38u $ 0.85 of the diode raises the gain to about 10
-XM6   OP         ON         VDDA       VDDA sg13_lv_pmos w=3.85u l=0.5u ng=1 ad=1.309p as=1.309p pd=8.38u ps=8.38u $ 0.85 of the diode raises the gain to about 10
+* Both stages store their offsets at their outputs: during auto-zero every
+* held gate sits at VB, and each stage's amplified offset is kept on the
+* coupling capacitors of the next. The plates lift one held gate by up to the
+* full scale, and the input device then carries the whole tail. Its gate
+* current, and that of the off device with its drain near VDDA, set the droop,
+* so the input devices are short and narrow and the held capacitors large.
+XC1   INP        GP         cap_cmim w=44.7e-6 l=44.7e-6                                                      $ 3 pF, droop 0.07 mV at fast_hot
+XC2   INN        GN         cap_cmim w=44.7e-6 l=44.7e-6                                                      $ 3 pF, droop 0.07 mV at fast_hot
+XM1   ON         GP         TAIL       VSS  sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     $ 3.75 uA/um, a third of the gate current of 2.3u x 0.5u
+XM2   OP         GN         TAIL       VSS  sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     $ 3.75 uA/um, a third of the gate current of 2.3u x 0.5u
+XR6   VDDA       ON         VSS        rhigh w=0.5e-6 l=13.5e-6                                                  $ 40 kohm, 0.3 V at 7.5 uA
+XR7   VDDA       OP         VSS        rhigh w=0.5e-6 l=13.5e-6                                                  $ 40 kohm, 0.3 V at 7.5 uA
+
+* NMOS alone: the junction and channel of a PMOS half leaked 20 pA into the
+* held gate at fast_hot. Injection is common mode because the sides match.
+XM7   VB         AZ         GP         VSS  sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XM9   VB         AZ         GN         VSS  sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * ------------------------------------------------------------------------------
-* Auto-zero switches
+* Second stage
 * ------------------------------------------------------------------------------
-* NMOS alone and no dummies. The gates swing above VDDA after auto-zero, where
-* a PMOS switch would conduct into its well, and the gate current of a dummy
-* on the held node costs more droop than its injection saves. Injection is
-* common mode because the two sides match.
-XM7   ON         AZ         GP         VSS  sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum width for least overlap leakage
-XM9   OP         AZ         GN         VSS  sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum width for least overlap leakage
+XC3   ON         G2N        cap_cmim w=36.5e-6 l=36.5e-6                                                      $ 2 pF, its droop is divided by the first gain
+XC4   OP         G2P        cap_cmim w=36.5e-6 l=36.5e-6                                                      $ 2 pF, its droop is divided by the first gain
+XM11  LP         G2N        TAIL2      VSS  sg13_lv_nmos w=0.67u l=0.13u ng=1 ad=0.2278p as=0.2278p pd=2.02u ps=2.02u $ 3.75 uA/um
+XM12  LN         G2P        TAIL2      VSS  sg13_lv_nmos w=0.67u l=0.13u ng=1 ad=0.2278p as=0.2278p pd=2.02u ps=2.02u $ 3.75 uA/um
+XR8   VDDA       LP         VSS        rhigh w=0.5e-6 l=40.6e-6                                                  $ 120 kohm, 0.3 V at 2.5 uA
+XR9   VDDA       LN         VSS        rhigh w=0.5e-6 l=40.6e-6                                                  $ 120 kohm, 0.3 V at 2.5 uA
+XM17  VB         AZ         G2N        VSS  sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XM19  VB         AZ         G2P        VSS  sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* The output capacitors bound the noise bandwidth, so the preamplifier delay
+* reaches 4.4 ns at slow_cold against its 5 ns budget.
+XC7   LP         VSS        cap_cmim w=3.1e-6 l=3.1e-6                                                        $ 15 fF
+XC8   LN         VSS        cap_cmim w=3.1e-6 l=3.1e-6                                                        $ 15 fF
+
+* ------------------------------------------------------------------------------
+* Latch inputs
+* ------------------------------------------------------------------------------
+XC5   LP         KP         cap_cmim w=36.5e-6 l=36.5e-6                                                      $ 2 pF, its droop is divided by both gains
+XC6   LN         KN         cap_cmim w=36.5e-6 l=36.5e-6                                                      $ 2 pF, its droop is divided by both gains
+XM21  VB         AZ         KP         VSS  sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XM23  VB         AZ         KN         VSS  sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * ------------------------------------------------------------------------------
 * StrongARM latch
 * ------------------------------------------------------------------------------
 XML1  LATCH_TAIL STROBE     LATCH_FOOT VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XML2  LATCH_FOOT PD_B       VSS        VSS  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XML3  DA         OP         LATCH_TAIL VSS  sg13_lv_nmos w=3.9u l=0.5u ng=1 ad=1.326p as=1.326p pd=8.48u ps=8.48u $ 2.8 mV sigma, divided by the preamp gain
-XML4  DB         ON         LATCH_TAIL VSS  sg13_lv_nmos w=3.9u l=0.5u ng=1 ad=1.326p as=1.326p pd=8.48u ps=8.48u $ 2.8 mV sigma, divided by the preamp gain
+XML3  DA         KP         LATCH_TAIL VSS  sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 2.8 mV sigma, and half the gate edge of 3.9u x 0.5u
+XML4  DB         KN         LATCH_TAIL VSS  sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 2.8 mV sigma, and half the gate edge of 3.9u x 0.5u
 XML5  XA         XB         DA         VSS  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XML6  XB         XA         DB         VSS  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XML7  XA         XB         VDDA       VDDA sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -92,6 +125,12 @@ Cw_gp   GP         VSS 5f
 Cw_gn   GN         VSS 5f
 Cw_op   OP         VSS 3f
 Cw_on   ON         VSS 3f
+Cw_g2p  G2P        VSS 3f
+Cw_g2n  G2N        VSS 3f
+Cw_lp   LP         VSS 3f
+Cw_ln   LN         VSS 3f
+Cw_kp   KP         VSS 3f
+Cw_kn   KN         VSS 3f
 Cw_xa   XA         VSS 2f
 Cw_xb   XB         VSS 2f
 
