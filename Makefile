@@ -9,7 +9,7 @@ export TMPDIR   ?= /tmp
 LOGIC_PORTS := clk pd rst_n convert decision code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 \
                valid overflow busy window deint strobe phi_a phi_b reset_switch auto_zero
 
-.PHONY: all setup gmid sizes synth cosim check test signoff conversion clean
+.PHONY: all setup gmid sizes synth cosim check test signoff conversion end-codes clean
 
 all: setup gmid synth cosim
 
@@ -60,6 +60,21 @@ check: all
 
 conversion: all
 	signoff sim signoff/pwdc.toml conversion --corner typical --at duty=0.5
+
+# Codes 1, 2, 254 and 255 at slow_cold from 0.1 ns pulse edges, two runs at a
+# time with make -j2. Each run's summary, a failure too, goes into
+# doc/end_codes.txt under the commit and date of the run.
+END_CODES := 1 2 254 255
+
+end-codes: all $(foreach code,$(END_CODES),build/end_codes/code_$(code).txt)
+	{ echo "End-code conversions at slow_cold, 0.1 ns pulse edges, schematic"; \
+	  echo "Commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches || echo ' with local changes'), make end-codes"; \
+	  for code in $(END_CODES); do echo; echo "code $$code, duty $$code/256:"; cat build/end_codes/code_$$code.txt; done; } > doc/end_codes.txt
+
+build/end_codes/code_%.txt:
+	mkdir -p build/end_codes
+	signoff sim signoff/pwdc.toml conversion --corner slow_cold --at duty=$$($(PYTHON) -c "print($*/256)") --at edge=0.1n \
+	    --out build/end_codes/run_$* > $@.log 2>&1; echo "exit status $$?, ended $$(date -u '+%Y-%m-%d %H:%M UTC')" >> $@.log; mv $@.log $@
 
 # Ten workers start the long chip run together with the nine conversions,
 # so it is not left until a conversion ends.
