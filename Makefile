@@ -63,13 +63,15 @@ conversion: all
 
 # Codes 1, 2, 254 and 255 at slow_cold from 0.1 ns pulse edges, two runs at a
 # time with make -j2. Each run's summary, a failure too, goes into
-# doc/end_codes.txt under the commit and date of the run.
+# doc/end_codes.txt under the commit. A code left out with make -o is
+# recorded as not run.
 END_CODES := 1 2 254 255
 
 end-codes: all $(foreach code,$(END_CODES),build/end_codes/code_$(code).txt)
 	{ echo "End-code conversions at slow_cold, 0.1 ns pulse edges, schematic"; \
 	  echo "Commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches || echo ' with local changes'), make end-codes"; \
-	  for code in $(END_CODES); do echo; echo "code $$code, duty $$code/256:"; cat build/end_codes/code_$$code.txt; done; } > doc/end_codes.txt
+	  for code in $(END_CODES); do echo; echo "code $$code, duty $$code/256:"; \
+	    if [ -f build/end_codes/code_$$code.txt ]; then cat build/end_codes/code_$$code.txt; else echo "not run"; fi; done; } > doc/end_codes.txt
 
 build/end_codes/code_%.txt:
 	mkdir -p build/end_codes

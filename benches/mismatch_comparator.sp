@@ -3,10 +3,10 @@
 * mismatch_comparator.sp : decision threshold of one mismatch sample
 * ==============================================================================
 
-* The plates follow a full-scale conversion as in comparator_hold, and the
-* latch is strobed at every falling clock edge of de-integration. De-
-* integration slows to 0.5 mV/us from 3 mV before the crossing, so each
-* strobe steps the input by 0.05 mV. The threshold is the input difference at
+* The plates follow a full-scale conversion as in comparator_hold. De-
+* integration slows to 0.5 mV/us from 3 mV before the crossing, and the
+* latch is strobed every 100 ns from there on, so each strobe steps the
+* input by 0.05 mV. The threshold is the input difference at
 * which DECISION falls, in LSB of 1.41 mV. It holds the offsets left after
 * auto-zero, the injection and droop of the hold, and the preamplifier delay.
 
@@ -52,12 +52,12 @@ Rinp inp_src inp 1k
 Rinn inn_src inn 1k
 Vaz   az   0 pwl(0 {vdd} {taz} {vdd} {taz + 0.1n} 0)
 Vazb  az_b 0 pwl(0 0 {taz} 0 {taz + 0.1n} {vdd})
-Vstb  strobe 0 pulse(0 {vdd} {t3 + 50n} 0.1n 0.1n 49.9n 100n)
+Vstb  strobe 0 pulse(0 {vdd} {t4 + 50n} 0.1n 0.1n 49.9n 100n)
 XDUT VDDA 0 inp inn az az_b strobe decision ib_cmp 0 comparator
 Cdec decision 0 5f
 
 * Instants for the control block
-Vt4  time_slow 0 {t4}
+Vt4  time_slow 0 {t4 + 120n}
 Vlsb lsb_volts 0 {lsb}
 
 .tran 2n {t5} 0 20n
@@ -74,7 +74,7 @@ meas tran t_decision when v(decision)=$&half fall=1 from=$&at_slow
 meas tran threshold find input at=$&t_decision
 let offset_mv = 1e3 * threshold
 let offset_lsb = threshold / volts_per_lsb
-* DECISION must still be high when the slow approach starts.
+* DECISION must be high after the first strobe of the slow approach.
 if decision_slow < half
   echo mismatch_comparator: DECISION fell before the slow approach
   quit 1
