@@ -79,11 +79,23 @@ module pwdc_sequencer (
 
   phase_t     phase, next_phase;
   logic [7:0] count, next_count;
-  logic       clock;
+  logic       gated_clock, clock;
+  logic [1:0] convert_sync;
+  logic       converting;
   logic       crossed;
 
-  // clock gate
-  sg13g2_lgcp_1 u_clock_gate (.GCLK(clock), .CLK(clk), .GATE(run));
+  // clock gate and clock buffer
+  // The gate's own output gave 29 clock pins an edge of 0.85 ns, so a strong
+  // buffer drives them.
+  sg13g2_lgcp_1 u_clock_gate   (.GCLK(gated_clock), .CLK(clk), .GATE(run));
+  sg13g2_buf_8  u_clock_buffer (.X(clock), .A(gated_clock));
+
+  // CONVERT synchroniser
+  always_ff @(posedge clock or negedge run)
+    if (!run) convert_sync <= 2'b00;
+    else      convert_sync <= {convert_sync[0], convert};
+
+  assign converting = convert_sync[1];
 
   // next phase
   always_comb begin
@@ -92,12 +104,12 @@ module pwdc_sequencer (
     case (phase)
       WAKE:    if (count == 8'd19) begin
                  next_phase = IDLE;
-                 if (convert) next_phase = RESET;
+                 if (converting) next_phase = RESET;
                  next_count = 8'd0;
                end
       IDLE:    begin
                  next_count = 8'd0;
-                 if (convert) next_phase = RESET;
+                 if (converting) next_phase = RESET;
                end
       RESET:   if (count == 8'd3) begin
                  next_phase = INTEG;
@@ -117,7 +129,7 @@ module pwdc_sequencer (
                end
       default: begin
                  next_phase = IDLE;
-                 if (convert) next_phase = RESET;
+                 if (converting) next_phase = RESET;
                  next_count = 8'd0;
                end
     endcase

@@ -8,9 +8,14 @@
 * Logic supply switch
 * ------------------------------------------------------------------------------
 * Two minimum-length headers in series leak about a third of one at fast_hot.
+* The decoupling, not the header, sets the dip at each clock edge, because the
+* edge takes its charge in well under a nanosecond. MIM is used because it
+* leaks nothing and sits above the logic. A thin-oxide MOS decap of the same
+* value would draw about 0.5 uA of gate current at typical.
 XMH1 VDDD_MID HEADER_G VDDD    VDDD sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.7p as=1.7p pd=12u ps=12u $ 10u stacked leaks 36 nA at fast_hot
 XMH2 VDDD_SW  HEADER_G VDDD_MID VDDD sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.7p as=1.7p pd=12u ps=12u $ stacked with XMH1, the decap covers clock-edge peaks
-XCD  VDDD_SW VSS cap_cmim w=57u l=57u                                                         $ 4.9 pF holds the switched rail within 0.1 V at clock edges
+XCD1 VDDD_SW VSS cap_cmim w=57u l=57u                                                         $ 4.9 pF
+XCD2 VDDD_SW VSS cap_cmim w=82u l=82u                                                         $ 10.1 pF, so 15 pF in all
 
 * Header gate driver
 * The gate falls through a starved device, so the switched supply rises in
