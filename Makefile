@@ -9,7 +9,7 @@ export TMPDIR   ?= /tmp
 LOGIC_PORTS := clk pd rst_n convert decision code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 \
                valid overflow busy window deint strobe phi_a phi_b reset_switch auto_zero
 
-.PHONY: all setup gmid sizes synth cosim check test signoff conversion clean
+.PHONY: all setup gmid sizes synth cosim check test signoff conversion chip chip-wake clean
 
 all: setup gmid synth cosim
 
@@ -60,6 +60,14 @@ check: all
 
 conversion: all
 	signoff sim signoff/pwdc.toml conversion --corner typical --at duty=0.5
+
+# Whole IP with the logic as transistors, at typical: one conversion (two to
+# three CPU-hours), and the wake-up from three starting states.
+chip: all
+	$(PYTHON) tools/chip_run.py benches/chip.sp build/chip
+
+chip-wake: all
+	$(PYTHON) tools/chip_wake.py build/chip_wake
 
 # Ten workers start the long chip run together with the nine conversions,
 # so it is not left until a conversion ends.
