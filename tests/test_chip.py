@@ -45,11 +45,12 @@ def test_storage_ics_follow_each_rail():
         ".ic v(xip.xlogic.xpwdc_sequencer.x0.net4)=0.6 v(xip.xlogic.xpwdc_sequencer.x0.net6)=0",
         ".ic v(xip.xlogic.xpwdc_sequencer.x0.net5)=0.6 v(xip.xlogic.xpwdc_sequencer.x0.net2)=0",
         ".ic v(xip.xlogic.xpwdc_sequencer.x2.int_gate)=0.6 v(xip.xlogic.xpwdc_sequencer.x2.net1)=0",
-        ".ic v(xip.xlogic.xpwdc_always_on.x0.net4)=1.2 v(xip.xlogic.xpwdc_always_on.x0.net6)=0",
-        ".ic v(xip.xlogic.xpwdc_always_on.x0.net5)=1.2 v(xip.xlogic.xpwdc_always_on.x0.net2)=0",
+        ".ic v(xip.xlogic.xpwdc_always_on.x0.net4)=0 v(xip.xlogic.xpwdc_always_on.x0.net6)=1.2",
+        ".ic v(xip.xlogic.xpwdc_always_on.x0.net5)=0 v(xip.xlogic.xpwdc_always_on.x0.net2)=1.2",
         ".ic v(xip.vddd_sw)=0.6",
     ]
     low = chip_wake.storage_ics((CASES / "chip_wake_logic.sp").read_text(), 0.0, 0.0, VDD)
+    assert low[0] == ".ic v(xip.xlogic.xpwdc_sequencer.x0.net4)=0 v(xip.xlogic.xpwdc_sequencer.x0.net6)=0"
     assert low[3] == ".ic v(xip.xlogic.xpwdc_always_on.x0.net4)=0 v(xip.xlogic.xpwdc_always_on.x0.net6)=1.2"
     assert low[-1] == ".ic v(xip.vddd_sw)=0"
 

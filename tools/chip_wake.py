@@ -45,7 +45,8 @@ WORDS = {"op": "from the operating point", "low": "from every node low", "high":
 
 
 def storage_ics(netlist, level, rail, vdd):
-    """.ic cards that set every latch of the logic to level (0 or 1) and the switched rail to rail x VDD."""
+    """.ic cards that set every latch of the switched logic to level (0 or 1), the always-on stages to
+    their cleared state, and the switched rail to rail x VDD."""
     supplies, cards, module = {}, [], None
     for line in netlist.splitlines():
         words = line.split()
@@ -69,10 +70,13 @@ def storage_ics(netlist, level, rail, vdd):
     for module, instance, kind in cells:
         if module not in supplies:
             raise ValueError(f"module {module} is not in pwdc_logic")
-        high = vdd * (rail if supplies[module].upper() == "VDDD_SW" else 1.0)
+        # PD holds the always-on stages cleared on their own supply, so only
+        # the switched logic starts from the given state.
+        switched = supplies[module].upper() == "VDDD_SW"
+        high, stored_level = (vdd * rail, level) if switched else (vdd, 0.0)
         for stored, complement in STORAGE[kind]:
             path = f"xip.xlogic.x{module}.{instance}".lower()
-            cards.append(f".ic v({path}.{stored.lower()})={high * level:g} v({path}.{complement.lower()})={high * (1 - level):g}")
+            cards.append(f".ic v({path}.{stored.lower()})={high * stored_level:g} v({path}.{complement.lower()})={high * (1 - stored_level):g}")
     cards.append(f".ic v(xip.vddd_sw)={vdd * rail:g}")
     return cards
 
