@@ -14,6 +14,7 @@ import argparse
 import os
 import pathlib
 import re
+import resource
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -163,7 +164,9 @@ def main(argv=None):
         level, rail, release = STATES[state]
         try:
             cards = [] if level is None else storage_ics(LOGIC.read_text(), level, rail, vdd)
+            before = resource.getrusage(resource.RUSAGE_CHILDREN)
             chip_run.run(ROOT / "benches/chip_wake.sp", folder / state, [f"pd_release={release}"], cards=cards)
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
             edges, error, dip = analyse(read_table(folder / state / "wake.txt"), vdd)
         except (OSError, RuntimeError, ValueError) as error:
             print(f"Error: {state}: {error}")
@@ -172,6 +175,7 @@ def main(argv=None):
         print(f"edges_to_busy = {edges} {WORDS[state]}")
         print(f"reset_hold_error_v = {error:.4f} {WORDS[state]}")
         print(f"rail_dip_mv = {dip * 1e3:.1f} {WORDS[state]}")
+        print(f"cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.0f} {WORDS[state]}")
     return 1 if failed else 0
 
 
