@@ -13,7 +13,6 @@ the clock edges of Wake. Exits non-zero when a run or a reading fails.
 import argparse
 import os
 import pathlib
-import re
 import resource
 import sys
 
