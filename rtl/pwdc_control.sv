@@ -85,8 +85,8 @@ module pwdc_sequencer (
   logic       crossed;
 
   // clock gate and clock buffer
-  // The gate's own output gave 29 clock pins an edge of 0.85 ns, so a strong
-  // buffer drives them.
+  // The gate alone gave the clock pins an edge of 0.85 ns on the switched
+  // rail, so a strong buffer drives them.
   sg13g2_lgcp_1 u_clock_gate   (.GCLK(gated_clock), .CLK(clk), .GATE(run));
   sg13g2_buf_8  u_clock_buffer (.X(clock), .A(gated_clock));
 

@@ -19,9 +19,9 @@ XCD2 VDDD_SW VSS cap_cmim w=82u l=82u                                           
 
 * Header gate driver
 * The gate falls through a starved device, so the switched supply rises in
-* about 15 ns on PD release and draws 0.55 mA at its peak. Driven straight
-* from PD, the header drew more than 0.9 mA from VDDD, and the latches
-* powering up together stopped the chip run with a time step too small.
+* about 30 ns on PD release (10 to 90 % with 15 pF, about 0.5 mA on average).
+* Driven straight from PD, the header drew more than 0.9 mA from VDDD, and the
+* latches powering up together stopped the chip run with a time step too small.
 XMS1 PD_INV   PD       VDDD     VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMS2 PD_INV   PD       VSS      VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMS3 HEADER_G PD_INV   VDDD     VDDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ header off within a nanosecond
