@@ -9,7 +9,7 @@ export TMPDIR   ?= /tmp
 LOGIC_PORTS := clk pd rst_n convert decision code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 \
                valid overflow busy window deint strobe phi_a phi_b reset_switch auto_zero
 
-.PHONY: all setup gmid sizes synth cosim layout check test signoff crossed conversion end-codes clean
+.PHONY: all setup gmid sizes synth cosim layout check test signoff crossed conversion end-codes chip chip-wake clean
 
 all: setup gmid synth cosim layout
 
@@ -69,6 +69,15 @@ check: all
 
 conversion: all
 	signoff sim signoff/pwdc.toml conversion --corner typical --at duty=0.5
+
+# Whole IP with the logic as transistors, at typical: one conversion (two to
+# three CPU-hours), and the wake-up from three starting states.
+chip: all
+	$(PYTHON) tools/chip_run.py benches/chip.sp build/chip
+
+chip-wake: all
+	$(PYTHON) tools/chip_wake.py build/chip_wake
+
 
 # Codes 1, 2, 254 and 255 at slow_cold from 0.1 ns pulse edges, two runs at a
 # time with make -j2. Each run's summary, a failure too, goes into
