@@ -17,7 +17,9 @@
 
 * Gear integration stopped this run with a time step too small at clock
 * edges in wake-up, at 1.15, 2.00 or 2.05 us depending on the solver
-* options. Trapezoidal integration passed those edges.
+* options. Trapezoidal integration passes those edges, and with the buffered
+* clock and the 15 pF rail it reached 30.30 us, the strobe edge just before
+* VALID, where it stopped with a time step too small.
 .option method=trap
 
 * Only the measured nodes are kept, because the whole netlist would hold
