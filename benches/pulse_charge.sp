@@ -280,7 +280,25 @@ print shrink_g0p1_ps
 set g0p1 = $&shrink_g0p1_ps
 
 * Range over the judged widths and gaps
-compose judged values $w0p15 $w0p2 $w0p3 $w0p5 $w1 $w2 $w5 $w10 $w25 $g5 $g2 $g1 $g0p5 $g0p3 $g0p2 $g0p15
+* Each value goes in on its own, since a list of negative numbers reads as a
+* difference.
+let judged = vector(16)
+let judged[0] = $w0p15
+let judged[1] = $w0p2
+let judged[2] = $w0p3
+let judged[3] = $w0p5
+let judged[4] = $w1
+let judged[5] = $w2
+let judged[6] = $w5
+let judged[7] = $w10
+let judged[8] = $w25
+let judged[9] = $g5
+let judged[10] = $g2
+let judged[11] = $g1
+let judged[12] = $g0p5
+let judged[13] = $g0p3
+let judged[14] = $g0p2
+let judged[15] = $g0p15
 let spread_ps = vecmax(judged) - vecmin(judged)
 print spread_ps
 
