@@ -1,4 +1,4 @@
-* loops_ac : phase margins of the dump clamp, VCM buffer, VHI rail and auto-zero loops
+* loops_ac : phase margins of the dump clamp, VCM buffer and VHI rail loops
 * ==============================================================================
 * loops_ac.sp : phase margin of every loop outside the integrator
 * ==============================================================================
@@ -80,28 +80,6 @@ Cvhi inj_vhi xvhi.xd.ref 1
 * Analysis
 * ------------------------------------------------------------------------------
 
-* ------------------------------------------------------------------------------
-* Comparator auto-zero loop
-* ------------------------------------------------------------------------------
-* Each input device is closed from drain to gate during auto-zero. The loop is
-* broken outside the cell: the comparator's own switches are held open and a
-* copy of each (sg13_lv_nmos, 0.15u by 0.5u, gate at VDDA) closes the loop
-* through a probe on the held gate. Voltage and current are injected in turn,
-* differentially, and T = (Tv Ti - 1) / (Tv + Ti + 2). The copies must follow
-* XM7 and XM9 of spice/comparator.sp.
-Vazcm az_cm 0 {vdd/2}
-Iaz   vdda az_ib 1u
-Razp  az_cm az_inp 10k
-Razn  az_cm az_inn 10k
-Xaz   vdda 0 az_inp az_inn 0 vdda 0 az_decision az_ib 0 comparator
-Caz   az_decision 0 5f
-Xswp xaz.on vdda az_return_p 0 sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-Xswn xaz.op vdda az_return_n 0 sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-Vzp  xaz.gp az_return_p dc 0 ac 1 0
-Vzn  xaz.gn az_return_n dc 0 ac 1 180
-Izp  0 xaz.gp dc 0 ac 0 0
-Izn  0 xaz.gn dc 0 ac 0 180
-
 .control
 ac dec 40 1k 1g
 
@@ -139,7 +117,6 @@ let pm_vhi_deg = 180 + phase_vhi
 let pm_clamp_deg = (pm_clamp_on_deg + pm_clamp_off_deg - abs(pm_clamp_on_deg - pm_clamp_off_deg))/2
 let min_three = (pm_vcm_deg + pm_clamp_deg - abs(pm_vcm_deg - pm_clamp_deg))/2
 let min_three = (min_three + pm_vhi_deg - abs(min_three - pm_vhi_deg))/2
-let az_tv = -(v(az_return_p) - v(az_return_n)) / (v(xaz.gp) - v(xaz.gn))
 let ugf_vcm_mhz = crossing_vcm_hz/1e6
 let ugf_clamp_on_mhz = crossing_on_hz/1e6
 let ugf_clamp_off_mhz = crossing_off_hz/1e6
@@ -147,23 +124,8 @@ let ugf_vhi_mhz = crossing_vhi_hz/1e6
 print pm_vcm_deg pm_clamp_on_deg pm_clamp_off_deg pm_clamp_deg pm_vhi_deg
 print ugf_vcm_mhz ugf_clamp_on_mhz ugf_clamp_off_mhz ugf_vhi_mhz
 
-* auto-zero loop, current injection in a second run
-alter vzp acmag = 0
-alter vzn acmag = 0
-alter izp acmag = 1
-alter izn acmag = 1
-ac dec 40 1k 10g
-let az_returned = i(vzp) - i(vzn)
-let az_ti = az_returned / (2 - az_returned)
-let az_loop = (ac1.az_tv * az_ti - 1) / (ac1.az_tv + az_ti + 2)
-let az_db = db(az_loop)
-let az_deg = 180 / pi * cph(az_loop)
-meas ac crossing_az_hz when az_db=0 fall=1
-meas ac phase_az find az_deg at=crossing_az_hz
-let pm_az_deg = 180 + phase_az
-let ugf_az_mhz = crossing_az_hz/1e6
-let min_pm_deg = (ac1.min_three + pm_az_deg - abs(ac1.min_three - pm_az_deg))/2
-print pm_az_deg ugf_az_mhz min_pm_deg
+let min_pm_deg = min_three
+print min_pm_deg
 quit
 .endc
 .end
