@@ -86,7 +86,7 @@ chip-wake: all
 END_CODES := 1 2 254 255
 
 end-codes: all $(foreach code,$(END_CODES),build/end_codes/code_$(code).txt)
-	{ echo "End-code conversions at slow_cold, 0.1 ns pulse edges, schematic"; \
+	{ echo "End-code conversions at slow_cold, 0.1 ns pulse edges, integrator core from its layout where one is built"; \
 	  echo "Commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches || echo ' with local changes'), make end-codes"; \
 	  for code in $(END_CODES); do echo; echo "code $$code, duty $$code/256:"; \
 	    if [ -f build/end_codes/code_$$code.txt ]; then cat build/end_codes/code_$$code.txt; else echo "not run"; fi; done; } > doc/end_codes.txt
