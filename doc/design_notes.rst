@@ -75,6 +75,43 @@ models.
    It drew about 16 uA and left DECISION near 0.38 V. Q is now cleared while
    AZ or PD is high.
 
+2.6 Hold residual of 0.60 mV at fast_hot, closed
+   The residual of note 2.3 came from three gate leaks: the input device
+   carrying the whole tail while a plate was lifted, the off device with its
+   drain near VDDA, and the PMOS switch halves (20 pA). A level shift from
+   drain to load gate cut it only to 0.37 mV and added 5 ns of delay at
+   slow_cold. The comparator is now two resistor-loaded preamplifier stages,
+   each storing its offset on the coupling capacitors of the next stage
+   (2 pF before stage 2 and before the latch), with every held node reset to
+   a replica level VB of 0.62 to 0.65 V and NMOS switches only.
+   ``comparator_hold`` gives 0.109 mV at fast_hot, 0.010 mV at typical and
+   0.003 mV at slow_cold, with a preamplifier delay of 2.3 to 4.5 ns.
+
+2.7 Input device gate current
+   At 15 uA and fast_hot a 2.31 um x 0.5 um input device drew 6.4 to 9 pA of
+   gate current, 4.62 um x 0.25 um 2.0 to 2.8 pA, and 4 um x 0.13 um 1.0 to
+   1.3 pA (ngspice DC). The inputs are now 2 um x 0.13 um.
+
+2.8 Auto-zero of the first stage alone
+   Storing the offset on the first stage's own gates leaves Vos/(1+A), about
+   0.7 mV sigma at a gain near 6. Each stage therefore stores its offset at
+   its output.
+
+2.9 Noise bandwidth of the resistor-loaded stages
+   Two resistor-loaded stages gave 0.59 mV rms at fast_hot, most of it above
+   100 MHz. 15 fF on each second-stage output brings ``comparator_noise`` to
+   0.39 mV rms.
+
+2.10 Latch input leaked into its held node
+   The 3.9 um x 0.5 um latch input, with its drain precharged to VDDA, leaked
+   16 pA into KN. It is now 2 um x 1 um behind 2 pF.
+
+2.11 Open: mismatch run stops at the latch strobes
+   ``mismatch_comparator`` at typical stopped with a time step too small at
+   the latch strobes, about 59 us in, in 6 of 30 samples. reltol of 1e-4 did
+   not cure it. The spread is taken from the other 24.
+
+
 3. Bias, VCM and steering
 =========================
 
@@ -127,6 +164,28 @@ models.
    142 nA in power-down. Clamping Y to VSS and holding VHI at VSS bring them
    to 31 nA and 94 nA in block runs, but these changes have not been through
    the sign-off run and are not in the netlists.
+
+3.11 Charge tolerance of the pulse-charge bench
+   With ngspice's default chgtol (10 fC) the shrink of a 0.3 ns pulse read
+   -50, +53 or +83 ps depending on the time step. ``pulse_charge`` sets
+   chgtol to 1e-18, which agrees with reltol 1e-6 within 1.5 ps.
+
+3.12 Open: 0.15 ns pulses and gaps lost at slow_cold
+   In ``pulse_charge`` at slow_cold the buffer nodes swing fully for a
+   0.15 ns pulse, but the edge of PN kicks STEER to -0.17 V through the
+   gate-drain capacitance of the 6 um pull-up, and PP kicks STEER_B up to
+   1.05 V. STEER then peaks at 0.49 V and the pair never switches. The shrink
+   spans 402 ps at slow_cold, 98 ps at typical and 44 ps at fast_hot, against
+   30 ps. Pull-downs of 1.2 um, pull-ups of 12 um with 24 um enables, the
+   enable beside the output and a 0.5 um pair each failed to pass 0.15 ns at
+   slow_cold. Pull-ups of 3 um with 6 um enables narrowed the mid range but
+   moved the 0.15 ns pulse to +80 ps at typical, so the driver is unchanged.
+
+3.13 Spread of a list read in the control language
+   ``compose ... values`` reads a list of negative numbers as a difference,
+   so the first ``pulse_charge`` runs printed a wrong spread. Each value now
+   enters the vector on its own.
+
 
 4. Integrator core and top level
 ================================
@@ -230,6 +289,35 @@ models.
    included after the block that runs the analysis, and a known-answer case
    (180 uW from 100 uA and 50 uA at 1.2 V) and a case without VALID test it.
 
+4.13 Switched rail dipped 58 mV at each clock edge
+   The clock gate drove 29 clock pins with a 0.85 ns edge, on 4.9 pF of
+   decoupling. A ``sg13g2_buf_8`` after the gate now drives the pins, and
+   10.1 pF more MIM holds the rail. Between 0.9 and 1.2 us of ``chip.sp`` at
+   typical the rail swing fell from 57.7 to 25.3 mV. ``powerdown`` at
+   fast_hot still gives 1.45 uA, and the rail now rises in about 30 ns on PD
+   release, against the 15 ns of note 4.10.
+
+4.14 Logic alone stopped under gear
+   The logic alone as transistors on ideal supplies (``chip_logic.sp`` at
+   typical) stopped at the 3.25 us clock edge with gear integration, so the
+   rail sag is not the whole cause of note 4.11. The transistor-level logic
+   decks use trapezoidal integration.
+
+4.15 Icarus missed the reset with PD high from time 0
+   The RTL clears on ``negedge clear_n`` and ``negedge run``. In a testbench
+   holding PD high from time 0 neither edge fired, and BUSY rose after 2
+   clock edges instead of 22. The kit's gate-level flip-flop models reset on
+   the level and gave 22. The co-simulated benches are not affected, because
+   their bridges make the edge. A reset test must raise PD after time 0.
+
+4.16 Plates not settled within Reset at slow_cold
+   ``core_reset`` on the extracted core took 0.83 us at slow_cold to bring
+   3 mV across the plates within 0.02 LSB, against the 0.4 us that RESET is
+   high in Reset (0.72 us on the schematic). The plate short is now 6 um per
+   device, which gives 0.25 us at slow_cold on the extracted core (4 um gave
+   0.41 us).
+
+
 5. Simulation time
 ==================
 
@@ -250,6 +338,16 @@ models.
    the first CI run with eight workers the sign-off started the nine
    conversions first, whatever the chip's place in the configuration, so CI
    now runs ten workers and the chip run starts with them.
+
+5.3 Transistor chip run after the mends
+   ``make chip`` at typical ran at 235 s of CPU per simulated us with
+   trapezoidal integration, passed the old stop at 3.15 us and stopped with a
+   time step too small at 30.30 us, at the strobe edge before VALID, after
+   about 7,100 s of CPU. No singular-matrix warning came before the stop.
+   The first 2 us at default tolerances took 469 s. The main function and
+   power are therefore measured by ``chip`` with the logic as its gate-level
+   netlist in Icarus, plus a transistor window of the logic alone.
+
 
 6. Benches
 ==========
@@ -287,3 +385,45 @@ models.
    2 ns step cap. The plate error was -0.136 and -0.139 LSB, and the
    comparator error -0.139 and -0.142 LSB. The 2 ns cap took 1,063 s of CPU
    against 1,361 s and is now the bench's default.
+
+7. Layout of the integrator core
+================================
+
+7.1 Solid shield failed Slt.c.M4
+   A 290 um x 174 um Metal4 sheet needs slits. It is cut into strips under
+   the row gaps and joined by 3 um edge bars.
+
+7.2 Shield cuts let CAP_N fringe to the substrate
+   The cuts added 5.2 fF to CAP_N in a trial extraction. Metal3 strips on
+   CAP_P, tied to the shield, lie under each cut.
+
+7.3 CAP_N tracks across the amplifier rows
+   The first extraction gave CAP_N 12.6 fF to VSS, because its tracks ran
+   the full width of the amplifier rows. The plate columns now sit beside
+   the switch rows, with CAP_N on the track nearest the devices and CAP_P
+   beside it.
+
+7.4 Gaps between the active plates
+   Open gaps between the unit bottom plates fringed about 2.1 fF to the
+   substrate in Magic's model, and extending the shield did not help. One
+   Metal5 sheet under the active units took CAP_N from 6.3 to 4.0 fF, and
+   3.7 fF once the plate short was drawn as two fingers around one CAP_N
+   diffusion. With the 6 um short the wiring on CAP_N is 4.06 fF, against
+   the 5 fF of the flip budget.
+
+7.5 Minimum-area errors
+   Resistor heads not joined to their via pads, single-terminal tracks and
+   the Metal4 pads of the compensation capacitor failed the Metal1, Metal3
+   and Metal4 area rules. They are joined or enlarged.
+
+7.6 One PCell written
+   ``SaveLayoutOptions.select_cell`` replaces the selection, so only the last
+   PCell was written. ``add_cell`` adds to it.
+
+7.7 Top-plate capacitance lowers the integrating phase margin
+   The shield puts 598 fF from CAP_P to ground, against the 150 fF estimate,
+   and adds 1.98 pF to C. ``integrator_ac`` at typical reads 79 degrees
+   integrating on the extracted core against 98 degrees on the schematic
+   without wire loads (81 degrees on the schematic with 613 fF on CAP_P).
+   A shield over the active block alone gave 81 degrees but 4.16 fF on
+   CAP_N, so the full shield is kept.
