@@ -120,3 +120,147 @@ its row in ``signoff/pending`` is given instead.
        Its input load is counted in the flip parasitic.
      - Row ``case_plate_sensing`` (``conversion`` at 93.75 % at every corner)
        and ``code_error`` at every corner and duty.
+
+2. Review of the first landing
+==============================
+
+The first landing was read block by block and bench by bench, and its rows
+were run again in a clean clone. Findings V1 to V12 come from that reading,
+and W1 to W5 from a second reading of the revised verification plan. The
+table below gives each finding with its failing case, severity, fix and the
+test or run that covers it. Where the fix is not complete, the key of its row
+in ``signoff/pending`` is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The whole-chip run stopped with a time step too small at a clock edge
+       in wake-up, and could not fit CI if it ran.
+     - Breaks ``function_typical``, ``power``, ``case_pd_release_wake``
+     - A ``sg13g2_buf_8`` after the clock gate, 10.1 pF more decoupling on
+       the switched rail (swing 57.7 to 25.3 mV). ``chip`` runs the top level
+       on transistors with the logic as its gate-level netlist in Icarus and
+       adds the logic's supply from a transistor window. ``chip_wake`` runs the
+       logic as transistors from three starting states.
+     - Rows ``function_typical`` and ``power`` (``chip``),
+       ``case_pd_release_wake``, ``case_wake_reset_hold`` and
+       ``case_wake_rail_dip`` (``chip_wake``), all at typical. ``make chip``
+       still stops at 30.30 us (``chip_transistor_run``).
+   * - V2
+     - Comparator hold residual 0.60 mV and pulse shrink -37 to +64 ps, over
+       their budget lines, hidden by whole-code test duties.
+     - No margin on ``code_error``
+     - Two offset-stored preamplifier stages with held nodes at a replica
+       level. ``conversion`` prints its error with fractional resolution at
+       the plates and at the comparator's input.
+     - Rows ``comparator_residual`` and ``comparator_delay``
+       (``comparator_hold``), met. Row ``pulse_shrink_spread``
+       (``pulse_charge``) is pending. ``plate_error_lsb`` and
+       ``comparator_error_lsb`` in every ``conversion`` run.
+   * - V3
+     - 0.15 ns pulses and gaps lost at slow_cold, and no source made the
+       exact end-code widths.
+     - Missing charge at both ends of the range
+     - The conversion bench takes an edge time and keeps the width at half
+       swing exact. The driver is unchanged (design notes 3.12).
+     - ``make end-codes`` (``end_code_runs``, code 2 reads 3), row
+       ``pulse_shrink_spread`` (pending).
+   * - V4
+     - Steering-pair mismatch of 0.35 LSB at 1 sigma, no block mismatch run.
+     - Risk to ``code_error_mismatch``
+     - ``mismatch_pulse`` and ``mismatch_comparator`` with separate device
+       instances. At typical over 30 samples the pair gives 0.18 LSB sigma
+       and the comparator 0.24 LSB, so 3 sigma of the sum is 0.91 LSB and
+       the pair stays 1 um x 0.5 um.
+     - The benches feed ``model_mismatch`` when the model lands
+       (``pwdc:spec:code_error_mismatch``). Six comparator samples stop
+       (``mismatch_comparator_stops``).
+   * - V5
+     - ``integrator_ac`` used ideal VCM, DUMP, sink and bias, and STEER at
+       VDDA.
+     - Ideal elements between blocks
+     - Each copy has its own mirror, VCM buffer, sink, driver and comparator,
+       with STEER at the driver's high level.
+     - Rows ``integrator_pm_reset`` and ``integrator_pm_integrate``.
+   * - V6
+     - CONVERT entered a multi-bit state change unsynchronised.
+     - Risk of a wrong code flagged VALID
+     - Two flip-flops on the gated clock, cleared with the sequencer
+       (32 flip-flops in all).
+     - ``chip`` and ``conversion``. The logic bench is pending
+       (``pwdc:spec:logic_bench``).
+   * - V7
+     - The amplifier fault no longer applied cleanly.
+     - Fault could land on the wrong line
+     - Regenerated, and planted in the netlist and the drawing alike, with the
+       layout rebuilt under it.
+     - The ``[[fault]]`` on ``integrator_pm_integrate``.
+   * - V8
+     - The latch's noise was assumed, the preamplifier noise sampled in
+       auto-zero was left out.
+     - Noise figure rests on a guess
+     - The noise sampled across each pair of storage capacitors is simulated
+       and referred to the input. The latch cannot be seen by .noise (design
+       notes 6.3) and stays an assumed 1 mV rms at its input.
+     - Row ``comparator_noise``. Open: ``latch_noise``.
+   * - V9
+     - CI ran ten workers on eight cores, with the chip run as the long pole.
+     - Near the time limit
+     - Eight workers. The chip bench is now about 31 CPU-minutes.
+     - CI prints its own wall time.
+   * - V10
+     - The README printed plan targets as limits and derived behaviour as
+       results.
+     - Cosmetic
+     - Plan targets are labelled as such. The abnormal-input table says it
+       follows from the RTL.
+     - The logic bench will back the table (``pwdc:spec:logic_bench``).
+   * - V11
+     - Open budget lines were not on the pending list.
+     - Unmet figure outside the list
+     - Budget lines are rows of the project's configuration.
+     - ``pwdc:spec:pulse_shrink_spread`` in ``signoff/pending``.
+   * - V12
+     - A conversion's wall time sat close to its limit.
+     - CI fails on a busy machine
+     - A 2 ns step cap (22 % less CPU, 0.003 LSB difference at typical), and
+       100 minutes for each conversion.
+     - ``conversion`` runs in CI.
+   * - W1
+     - A plate readout would hide the comparator's error.
+     - Margin hidden
+     - A second readout at the comparator's input against its level when
+       auto-zero opens.
+     - ``comparator_error_lsb`` in every ``conversion`` run.
+   * - W2
+     - A gate-level chip run shows nothing of the rail sag or the slow gated
+       clock.
+     - Verification gap
+     - Both mended first. ``chip_wake`` keeps the logic as transistors.
+     - ``chip_wake`` at typical. ``make chip`` timed at 235 s per us.
+   * - W3
+     - Power-up from an arbitrary state was not reached.
+     - Risk
+     - ``chip_wake`` starts from the operating point, all low at 0 V, and
+       all high at half VDD released with CLK high.
+     - Row ``case_pd_release_wake``. The seeded reset test is pending
+       (``pwdc:spec:reset_test``).
+   * - W4
+     - Power from windows of every phase could not be built.
+     - Verification gap
+     - One transistor window of the logic from late Wake into Integrate,
+       inside the chip bench.
+     - Row ``power``.
+   * - W5
+     - The CPU table did not close.
+     - Against the CI time aim
+     - The chip bench cost and the step cap are measured, and CI prints its
+       wall time.
+     - The README's record of the CI run.
