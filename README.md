@@ -11,8 +11,11 @@ capacitor is then flipped, so the same current from the same sink discharges
 it while a counter runs. Current, capacitance and clock period cancel, and the
 code is the index of the first falling-edge strobe at which the comparator sees
 the capacitor empty. The comparator senses the two capacitor plates through its
-own auto-zeroed input capacitors, so neither the amplifier's offset and lag nor
-the drop across the orientation switches enter the code.
+own input capacitors, so neither the amplifier's offset and lag nor the drop
+across the orientation switches enter the code. Its two preamplifier stages
+each store their offset on the coupling capacitors of the next stage. The
+integrator core (amplifier, steering pair, switches and the 32 x 1 pF array
+under its shield) is drawn, and every bench simulates its extracted netlist.
 
 ## 1 Block diagram
 
@@ -54,7 +57,7 @@ The pins of the IP are listed in the table below.
 | PULSE | in | phase-detector pulse train at 20 MHz, duty P |
 | RST_N | in | asynchronous reset of the logic, active low |
 | PD | in | power-down, active high, asynchronous |
-| CONVERT | in | conversions repeat while high; sampled on rising CLK edges |
+| CONVERT | in | conversions repeat while high; passes two flip-flops on the gated clock |
 | CODE[7:0] | out | last result, held until the next; low in power-down and reset |
 | VALID | out | high for one cycle when CODE updates |
 | OVERFLOW | out | the last conversion saturated at 255 |
@@ -63,17 +66,19 @@ The pins of the IP are listed in the table below.
 ### 2.1 Abnormal inputs
 
 The control logic gives every abnormal input a defined result, listed in the
-table below. These follow from `rtl/pwdc_control.sv`; no bench runs them yet,
-because the self-checking logic testbench is on the pending list.
+table below. The results follow from `rtl/pwdc_control.sv`. No bench runs them
+yet, because the self-checking logic testbench is on the pending list, except
+PD release, which `chip_wake` runs from three starting states of the logic.
 
 | Input | Result |
 |---|---|
 | PD raised during a conversion | the conversion is abandoned without VALID; CODE, VALID, OVERFLOW and BUSY go low at once and the logic supply is switched off |
-| PD released | two CLK edges, then 20 cycles of wake-up; conversions start if CONVERT is high |
+| PD released | two CLK edges, then 20 cycles of wake-up (22 edges to BUSY in `chip_wake`); conversions start if CONVERT is high |
 | RST_N low | as PD, with the supplies left on |
 | PULSE stuck high | CODE = 255 with OVERFLOW, after the full 256-cycle de-integration |
 | PULSE stuck low | CODE = 0 |
 | CONVERT falls during a conversion | the conversion completes, then the logic idles in reset with CODE held |
+| CONVERT changes near a clock edge | the synchroniser resolves it, and the change takes effect two or three edges later |
 | CLK stops | the logic holds its state until CLK returns; there is no time-out |
 
 ## 3 Results
@@ -115,18 +120,34 @@ and stand in `signoff/pending` with every other open item. The stretch row
 
 The project needs the `signoff` command, which is installed on the design
 machines and judges every row of the specification. Only a last line of
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is
-on the pending list in `signoff/pending`. It also needs ngspice, Yosys with
-read_slang, Icarus Verilog and the ihp-sg13g2 kit under `$PDK_ROOT`. pytest is
-installed from PyPI by the first command that needs it.
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
+on the pending list in `signoff/pending`. The project also needs ngspice, Yosys
+with read_slang, Icarus Verilog, KLayout, Magic, netgen and the ihp-sg13g2 kit
+under `$PDK_ROOT`. pytest and gdstk are installed from PyPI by the first
+command that needs them.
 
-One conversion at typical, at 50 % duty, which prints the code:
+One conversion at typical, at 50 % duty, which prints the code and its
+fractional error:
 
     make conversion
 
-The tests and the whole sign-off, as CI runs them:
+The tests and the whole sign-off of every configuration in `signoff/`, as CI
+runs them:
 
     make test
+
+These runs are kept out of CI, and their results are recorded in section 3.
+
+| Command | Run |
+|---|---|
+| `make layout` | draws the integrator core into `build/layout/integrator_core.gds` |
+| `make chip` | one whole conversion at typical with the logic as transistors |
+| `make chip-wake` | the three wake-up runs of `chip_wake`, outside the sign-off |
+| `make -j2 end-codes` | codes 1, 2, 254 and 255 at slow_cold with 0.1 ns edges, into `doc/end_codes.txt` |
+| `make crossed` | the short benches at the crossed corners of `runs/crossed.toml` |
+
+The layout view is made from the GDS by
+`KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/render.py -rd gds=build/layout/integrator_core.gds -rd png=doc/integrator_core_layout.png`.
 
 ## 5 Repository
 
@@ -136,9 +157,12 @@ The sources are arranged as follows.
 |---|---|
 | `spice/` | one hand-written subcircuit a block, `pwdc_core.sp` and `pwdc.sp` at top level |
 | `design/` | gm/ID tables (`gmid.py`) and one sizing script a block |
+| `layout/` | gdstk script of the integrator core, its kit PCells and the layout view |
 | `rtl/` | `pwdc_control.sv`, the synthesisable control logic |
 | `synth/` | Yosys script; `tools/netlist_spice.py` turns its netlist into SPICE |
-| `benches/` | ngspice testbenches, one for each figure of the specification |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `benches/` | ngspice testbenches and the measurement includes |
+| `tools/` | settling reader and the chip and chip_wake runners |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `runs/` | configuration of the crossed-corner runs |
 | `tests/` | pytest tests, planted faults and test inputs |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes, end-code record and the layout view |
