@@ -318,6 +318,17 @@ models.
    0.41 us).
 
 
+4.17 Open: conversion error grows with duty
+   The fractional readout of the CI run of commit 432e91f gives plate errors
+   of 0.27, 0.50 and 0.77 LSB at slow_cold for 6.25, 50 and 93.75 %, -0.05,
+   0.16 and 0.30 LSB at typical, and -0.58 and -0.25 LSB at fast_hot for
+   6.25 and 50 %. The comparator's readout agrees within 0.01 LSB, so the
+   error is in the integrated charge. Its growth with duty points to a
+   difference of about 0.4 % at slow_cold between the charge of the pulsed
+   integration and the continuous de-integration, on top of an offset. The
+   per-pulse shrink of ``pulse_charge`` (note 3.12) explains part of the
+   offset but not the slope. The cause has not been traced.
+
 5. Simulation time
 ==================
 
