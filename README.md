@@ -83,38 +83,139 @@ PD release, which `chip_wake` runs from three starting states of the logic.
 
 ## 3 Results
 
-Every figure below comes from one `signoff run signoff/pwdc.toml` in a clean
-clone of commit 5e5ca16 through `.ci/run` (the CI command), on the schematic
-with estimated wire loads and the kit's models. Nothing is drawn or extracted
-yet, and no figure comes from the real-number model, which is not built yet.
-The corners are typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C,
-MIM -10 %) and fast_hot (ff, 1.32 V, 125 C, MIM +10 %).
+### 3.1 Sign-off rows
+
+Every figure in the table below comes from one run of `.ci/run` in a clean
+clone of commit 432e91f with an empty HOME, which runs `signoff run` on both
+configurations in `signoff/`. The integrator core is extracted from its layout
+(capacitance only) and every other block is on the schematic with estimated
+wire loads. The corners are typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V,
+-40 C, MIM -10 %) and fast_hot (ff, 1.32 V, 125 C, MIM +10 %). No figure comes
+from the real-number model, which is not built yet.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | code_error at 6.25 % (LSB) | at most 2 | 0 | 0 | 1 | conversion |
-| code_error at 50 % (LSB) | at most 2 | 0 | 0 | 0 | conversion |
+| code_error at 50 % (LSB) | at most 2 | 0 | 1 | 0 | conversion |
 | code_error at 93.75 % (LSB) | at most 2 | 0 | 1 | 0 | conversion |
-| function_typical at 6.25 % (LSB) | at most 2 | not measured (1) | | | chip |
-| power (uW) | at most 200 | not measured (1) | | | chip |
-| wakeup (us) | at most 2 | 0.84 | 1.30 | 0.63 | wakeup |
-| VCM error against VDDA/2 (mV) | within 20 | 1.9 | 4.1 | 1.6 | wakeup |
-| powerdown_current (uA) | at most 2 | 0.07 | 0.04 | 1.45 | powerdown |
-| integrator_pm_reset (deg) | at least 55 | 95.4 | 99.6 | 91.0 | integrator_ac |
-| integrator_pm_integrate (deg) | at least 55 | 93.3 | 90.4 | 91.0 | integrator_ac |
-| loops_pm (deg) | at least 55 | 62.9 | 61.8 | 65.8 | loops_ac |
-| comparator_noise at 125 C (mV rms, estimate from .noise) | at most 0.5 | 0.41 | 0.40 | 0.41 | comparator_noise |
+| function_typical at 6.25 % (LSB) | at most 2 | 0 | | | chip |
+| power (uW) | at most 200 | 76.7 | | | chip |
+| wakeup (us) | at most 2 | 0.87 | 0.66 | 0.74 | wakeup |
+| powerdown_current (uA) | at most 2 | 0.07 | 0.04 | 1.46 | powerdown |
+| integrator_pm_reset (deg) | at least 55 | 89.9 | 90.8 | 85.4 | integrator_ac |
+| integrator_pm_integrate (deg) | at least 55 | 79.3 | 70.9 | 81.4 | integrator_ac |
+| loops_pm (deg) | at least 55 | 62.8 | 61.7 | 65.7 | loops_ac |
+| comparator_noise at 125 C (mV rms, estimate from .noise) | at most 0.5 | 0.35 | 0.33 | 0.40 | comparator_noise |
 
-(1) The chip run (every block and the synthesised logic as transistors) stops
-3.15 us in, at a clock edge during wake-up, with a time step too small. The
-three chip rows stand in `signoff/pending` as not measured. The conversion
-bench, with the same analog netlists and the logic in Icarus, gives the codes
-above.
+The stretch row (code error within 1 LSB) is met wherever the code error is 0
+or 1. The rows of the model (model_agreement, code_error_mismatch, dnl) and of
+the logic sign-off (logic_bench, reset_test and the flow's rows) have no bench
+yet and stand in `signoff/pending`.
 
-The rows of the model (model_agreement, code_error_mismatch, dnl) and of the
-logic sign-off (logic_bench, reset_test and the flow's rows) have no bench yet
-and stand in `signoff/pending` with every other open item. The stretch row
-(code error within 1 LSB) is met wherever the code error is 0 or 1.
+### 3.2 Conversion error with fractional resolution
+
+Each conversion prints its error in LSB twice: the instant at which the plate
+voltage crosses zero in de-integration, and the instant at which the
+comparator's input (GP - GN) returns to its level when auto-zero opens, each
+in clock cycles after DEINT rises, less 256 P. The code is exact while the
+figure lies between -0.5 and 0.5. The table below gives both from the same CI
+run, as plates / comparator.
+
+| Duty | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| 6.25 % | -0.05 / -0.04 | 0.27 / 0.27 | -0.58 / -0.57 |
+| 50 % | 0.16 / 0.17 | 0.50 / 0.50 | -0.25 / -0.26 |
+| 93.75 % | 0.30 / 0.31 | 0.77 / 0.77 | -0.04 / -0.08 |
+
+The error grows with duty at every corner, about 0.5 LSB from 6.25 % to
+93.75 % at slow_cold and at fast_hot, which points to a small difference between the charge
+of the pulsed integration and the continuous de-integration. Its cause has
+not been traced. It exceeds the 0.45 LSB deterministic budget at slow_cold
+and fast_hot, so the stretch row fails there, and the item stands in
+`signoff/pending` (`error_budget`). The plate and comparator figures agree
+within 0.05 LSB, so the comparator adds little beyond the integrator.
+
+### 3.3 Project rows
+
+The project's own configuration holds review cases, the budget lines of the
+deterministic error and the drawn core as rows. The figures below come from
+the same CI run.
+
+| Row | Bound | typical | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| case_plate_sensing, code error at 93.75 % (LSB) | at most 2 | 0 | 1 | 0 | conversion |
+| case_pd_release_wake (edges to BUSY, three starting states) | exactly 22 | 22, 22, 22 | | | chip_wake |
+| case_wake_reset_hold (V) | at most 0.12 | 0.0005 | | | chip_wake |
+| case_wake_rail_dip (mV) | at most 50 | 34.0 | | | chip_wake |
+| comparator_residual (mV) | within 0.14 | 0.010 | 0.003 | 0.109 | comparator_hold |
+| comparator_delay (ns) | at most 5 | 3.42 | 4.51 | 2.27 | comparator_hold |
+| pulse_shrink_spread (ps) | at most 30 | 98.7 | 402.9 | 43.5 | pulse_charge |
+| core_reset_settle (us) | at most 0.4 | 0.13 | 0.25 | 0.12 | core_reset |
+| core_area (um2) | at most 100000 | 85901 | | | integrator_core layout |
+
+VCM stays within the plan's target of 20 mV of VDDA/2 (a design target, not a
+limit of the specification): 1.9, 4.1 and 1.6 mV (`wakeup`).
+
+### 3.4 Schematic against extracted core
+
+The core's schematic has no wire loads since it was drawn. The schematic
+figures below come from `signoff sim --schematic` runs of commit 432e91f at
+the three corners, the extracted ones from the CI run.
+
+| Figure | Netlist | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| integrator_pm_reset (deg) | schematic | 96.1 | 102.9 | 90.1 |
+| | extracted | 89.9 | 90.8 | 85.4 |
+| integrator_pm_integrate (deg) | schematic | 98.6 | 101.1 | 95.1 |
+| | extracted | 79.3 | 70.9 | 81.4 |
+| core_reset_settle (us) | schematic | 0.12 | 0.20 | 0.12 |
+| | extracted | 0.13 | 0.25 | 0.12 |
+
+The integrating phase margin falls by up to 30 degrees, because the shield
+puts 598 fF from CAP_P to ground (design notes 7.7). The extraction gives
+4.06 fF of wiring on CAP_N, the plate that moves to S at the flip, against the
+5 fF of the flip budget, and the shield adds 1.98 pF to C.
+
+![Integrator core layout](doc/integrator_core_layout.png)
+
+### 3.5 Runs outside CI
+
+These runs were made once, at the corners named, and are not repeated by CI.
+
+| Run | Result |
+|---|---|
+| `make chip`, typical, logic as transistors | stopped with a time step too small at 30.30 us, at the strobe edge before VALID, after about 7,100 s of CPU (235 s per simulated us); no code or power |
+| first 2 us of `chip.sp` at default tolerances | 469 s of CPU |
+| `make end-codes`, slow_cold, 0.1 ns edges, schematic core (commit 794eb96) | code 1 reads 1, code 2 reads 3, code 255 reads 255 (`doc/end_codes.txt`); code 254 was started and stopped before it ended, so it is not recorded |
+| `make crossed`, schematic core, netlists as in commit 432e91f (comparator_noise and loops_ac run again once their benches followed the rebuilt comparator) | every row met at slow_hot, fast_cold_low, slow_fast_passives and fast_slow_passives (table below) |
+| `mismatch_pulse`, typical, 30 samples, schematic core (commit 794eb96) | error over 512 pulses, sigma 0.17, 0.18 and 0.17 LSB at 6.25, 50 and 93.75 % |
+| `mismatch_comparator`, typical, 30 samples (commit 794eb96) | threshold after auto-zero and 52 us, sigma 0.24 LSB from 24 samples; 6 stopped with a time step too small |
+
+The crossed corners combine the specification's ranges in ways the locked
+corners do not: slow_hot (ss, 1.08 V, 125 C, res wcs, MIM bcs), fast_cold_low
+(ff, 1.08 V, -40 C, res bcs, MIM wcs), slow_fast_passives (ss, 1.08 V, -40 C,
+res bcs, MIM wcs) and fast_slow_passives (ff, 1.32 V, 125 C, res wcs, MIM bcs).
+The table below gives their figures. No block stopped working there.
+
+| Row | slow_hot | fast_cold_low | slow_fast_passives | fast_slow_passives |
+|---|---|---|---|---|
+| wakeup (us) | 1.61 | 0.85 | 1.11 | 0.59 |
+| powerdown_current (uA) | 0.12 | 0.05 | 0.04 | 1.46 |
+| integrator_pm_reset (deg) | 93.7 | 98.0 | 98.8 | 93.1 |
+| integrator_pm_integrate (deg) | 93.4 | 100.2 | 97.3 | 98.3 |
+| loops_pm (deg) | 63.5 | 63.4 | 64.8 | 61.3 |
+| comparator_noise (mV rms) | 0.33 | 0.24 | 0.24 | 0.31 |
+
+### 3.6 CI time
+
+The CI run above took 4,874 s (81 minutes) of wall time on eight cores with
+eight workers, exit 0, with `SIGNOFF PASS` for integrator_core and
+`SIGNOFF OPEN` for pwdc. One more conversion ran beside it on the same machine
+for most of that time. The sign-off does not start the longest runs first:
+`chip_wake` (three starting states in series, 725, 671 and 762 s of CPU)
+started about 35 minutes in and ended last, and the conversion at 93.75 % at
+fast_hot started about 20 minutes in. `chip` took 577 s for the logic window
+and 1,454 s for the conversion.
 
 ## 4 Getting started
 
