@@ -57,8 +57,9 @@ its row in ``signoff/pending`` is given instead.
        droop margin.
      - Budget without margin
      - 1 pF MIM auto-zero capacitors.
-     - ``comparator_noise`` at 125 C. The 52 us hold residual run at fast_hot
-       is a block check of the comparator (design notes).
+     - ``comparator_noise`` at 125 C, and row ``comparator_residual``
+       (``comparator_hold``, 52 us hold at every corner). The comparator now
+       stores its offsets on 3 pF and 2 pF capacitors (design notes 2.6).
    * - R6
      - Steering-pair threshold mismatch moves 35 aC per pulse, 0.4 LSB at
        1 sigma.
@@ -70,15 +71,15 @@ its row in ``signoff/pending`` is given instead.
      - Breaks the flip line
      - At most 5 fF of switch parasitic on the moving plate, shield tied to the
        top-plate node, gain at least 60 dB over the span.
-     - ``conversion`` at 93.75 % at slow_cold. The extracted core is pending
-       (``layout_integrator_core``).
+     - ``conversion`` at 93.75 % at slow_cold on the extracted core, whose
+       moving plate carries 4.06 fF of wiring (design notes 7.4).
    * - R8
      - Block ports did not close (no TAIL, DUMP or phase controls on the core).
      - Top level could not be built
      - Pair in the core, ports listed with both polarities, plates brought out
        for the comparator.
-     - The ``chip`` netlist builds and runs, but stops 3.15 us in (pending,
-       design notes 4.11); ``conversion`` converts with the same blocks.
+     - The core's LVS in ``signoff/integrator_core.toml``; ``chip`` and
+       ``chip_wake`` build and run the top level.
    * - R9
      - Minimum-length transmission gates at mid-rail are dead at slow_cold.
      - Breaks ``code_error`` at slow_cold
@@ -106,11 +107,10 @@ its row in ``signoff/pending`` is given instead.
      - The release synchroniser sits on the always-on VDDD, cleared by PD or
        RST_N, and holds the sequencer in reset and the outputs isolated until
        two clock edges after release.
-     - Row ``case_pd_release_wake``: ``chip`` at typical starts in power-down
-       and converts after PD falls, with the logic as transistors behind its
-       header. The row is pending because that run stops 3.15 us in.
-       ``powerdown`` counts the two always-on flip-flops. No run forces a
-       random power-up state of the switched logic.
+     - Row ``case_pd_release_wake``: ``chip_wake`` at typical releases PD
+       with the logic as transistors behind its header, from the operating
+       point, all low and all high at half VDD, and counts 22 edges to BUSY.
+       ``powerdown`` counts the two always-on flip-flops.
    * - S2
      - Sensing OUT against S puts the orientation gates' resistance in series
        with 0.45 uA, so the crossing is seen about 3 LSB early at slow_cold.
