@@ -318,16 +318,49 @@ models.
    0.41 us).
 
 
-4.17 Open: conversion error grows with duty
+4.17 Conversion error grows with duty
    The fractional readout of the CI run of commit 432e91f gives plate errors
    of 0.27, 0.50 and 0.77 LSB at slow_cold for 6.25, 50 and 93.75 %, -0.05,
-   0.16 and 0.30 LSB at typical, and -0.58 and -0.25 LSB at fast_hot for
-   6.25 and 50 %. The comparator's readout agrees within 0.01 LSB, so the
-   error is in the integrated charge. Its growth with duty points to a
-   difference of about 0.4 % at slow_cold between the charge of the pulsed
-   integration and the continuous de-integration, on top of an offset. The
-   per-pulse shrink of ``pulse_charge`` (note 3.12) explains part of the
-   offset but not the slope. The cause has not been traced.
+   0.16 and 0.30 LSB at typical, and -0.58, -0.25 and -0.04 LSB at fast_hot.
+   The comparator's readout agrees within 0.01 LSB, so the error is in the
+   integrated charge. Two causes were found.
+
+   At fast_hot the three points fit -0.62 (1 - P) LSB within 0.06 LSB, which
+   is a constant current into S against the sink over the 256 cycles of
+   Integrate and the 256 P cycles of De-integrate: about 1.1 nA, ten times
+   the 0.1 nA budget line. Note 4.18 traces it to the PMOS halves of the
+   switches on S and the plates, and removes them.
+
+   At typical and slow_cold the per-pulse shrink of ``pulse_charge`` in the
+   same CI run, times 512 pulses, predicts 0.15, 0.18 and 0.28 LSB at typical
+   and 0.46, 0.43 and 0.65 LSB at slow_cold, read at a 3.1 ns pulse, a 25 ns
+   pulse and a 3.1 ns gap. That matches the 50 and 93.75 % points within
+   0.12 LSB, so the growth there is the pulse path's shrink spread (note
+   3.12, row pulse_shrink_spread). The 6.25 % point sits about 0.2 LSB below
+   this prediction at both corners, and that part is not traced.
+
+4.18 Leakage of 0.65 nA into S at fast_hot
+   With the extracted core held in orientation A at fast_hot and its current
+   steered to DUMP, the plate difference drifted by 0.056 mV in 3 us, about
+   0.65 nA into the S side, whatever the voltage across the plates. Single
+   devices at fast_hot with both terminals at 0.66 V gave 36 pA for an off
+   0.5 um PMOS, whose diffusions face a well at 1.32 V, against -1 pA for an
+   off NMOS. The 6 um PMOS half of the plate short alone gave about 0.44 nA.
+   At slow_cold the PMOS halves carry little at mid-rail (0.5 um by 0.5 um
+   conducts 300 kohm at 0.54 V against 33 kohm for the NMOS). The switches
+   that close onto S and the plate short are now NMOS alone, and only the
+   gates to OUT keep a PMOS half. The schematic core's drift fell from 0.69
+   to 0.055 nA, and ``core_reset`` gives 0.27 us at slow_cold. A conversion
+   at fast_hot and 6.25 % on the extracted core now reads code 16 with a
+   plate error of -0.14 LSB, against 17 and -0.58 LSB before (``signoff
+   sim``, one run each way).
+
+   In power-down S no longer follows OUT to VDDA, because no PMOS joins them.
+   The amplifier then starts with S near VDDA/2 while VCM rises from 0 V, so
+   OUT falls to 0.39 V before it settles, and ``wakeup`` at slow_cold rose
+   from 0.66 to 1.39 us against its 2 us limit. ``integrator_ac`` at
+   slow_cold moved by under 0.5 degree, and ``powerdown`` at fast_hot reads
+   1.45 uA.
 
 5. Simulation time
 ==================

@@ -121,3 +121,10 @@ def test_wake_table_reading(tmp_path):
         chip_wake.read_table(short)
     with pytest.raises(OSError):
         chip_wake.read_table(tmp_path / "absent.txt")
+
+
+def test_unknown_signoff_state_fails(monkeypatch, tmp_path, capsys):
+    for number in ["3", "low"]:
+        monkeypatch.setenv("SIGNOFF_STATE", number)
+        assert chip_wake.main([str(tmp_path)]) == 1
+        assert f"no starting state {number}" in capsys.readouterr().out

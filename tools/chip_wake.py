@@ -5,7 +5,8 @@
 """python3 tools/chip_wake.py [FOLDER] [--state NAME ...]
 
 Runs benches/chip_wake.sp once from each starting state of the logic, in
-FOLDER/STATE ($SIGNOFF_DIR under signoff), and prints for each the clock edges
+FOLDER/STATE ($SIGNOFF_DIR under signoff), or from the one state that
+$SIGNOFF_STATE numbers (0 op, 1 low, 2 high) where signoff sets it, and prints for each the clock edges
 from PD release to BUSY, the worst departure of a control from its reset level
 before the release synchroniser lets go, and the dip of the switched rail at
 the clock edges of Wake. Exits non-zero when a run or a reading fails.
@@ -154,8 +155,17 @@ def analyse(columns, vdd):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "build/chip_wake"))
+    number = os.environ.get("SIGNOFF_STATE")
     parser.add_argument("--state", nargs="*", default=list(STATES), choices=list(STATES))
     arguments = parser.parse_args(argv)
+
+    # The deck header carries the state as a .param, so signoff numbers it.
+    if number is not None:
+        try:
+            arguments.state = [list(STATES)[int(float(number))]]
+        except (ValueError, IndexError):
+            print(f"Error: no starting state {number}")
+            return 1
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     folder = pathlib.Path(arguments.folder).resolve()
     failed = False
