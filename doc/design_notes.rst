@@ -352,7 +352,7 @@ models.
    gates to OUT keep a PMOS half. The schematic core's drift fell from 0.69
    to 0.055 nA, and ``core_reset`` gives 0.27 us at slow_cold. A conversion
    at fast_hot and 6.25 % on the extracted core now reads code 16 with a
-   plate error of -0.14 LSB, against 17 and -0.58 LSB before (``signoff
+   plate error of -0.14 LSB, against 15 and -0.58 LSB before (``signoff
    sim``, one run each way).
 
    In power-down S no longer follows OUT to VDDA, because no PMOS joins them.
