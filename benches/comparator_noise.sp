@@ -86,7 +86,9 @@ Rhkn  hold xdut.kn  1G noisy=0
 * ------------------------------------------------------------------------------
 * Both latch inputs are driven from the same VB level, which keeps the
 * preamplifier's noise out of this figure. DA and DB are held through
-* noiseless 1 kohm half a PMOS threshold below VDDA.
+* noiseless 1 kohm half a PMOS threshold below VDDA. XA and XB are held at
+* VDDA, where they stay until the cross pair turns on. Left free, they settled
+* a few uV apart at slow_fast_passives.
 Xlat VDDA 0 cm cm 0 VDDA VDDA decision_lat ib_lat 0 comparator
 Ib_lat   VDDA ib_lat 1u
 Cdec_lat decision_lat 0 5f
@@ -100,6 +102,8 @@ Rlat_2n  lat_vb xlat.g2n 1G noisy=0
 Blat_d   lat_d 0 v=(v(vdda) + v(vt_gate))/2
 Rlat_da  lat_d xlat.da 1k noisy=0
 Rlat_db  lat_d xlat.db 1k noisy=0
+Rlat_xa  VDDA  xlat.xa 1k noisy=0
+Rlat_xb  VDDA  xlat.xb 1k noisy=0
 
 * ------------------------------------------------------------------------------
 * Latch strobe
