@@ -113,9 +113,9 @@ models.
 
 2.12 Latch noise above its assumed 1 mV
    ``comparator_noise`` took the StrongARM latch's input noise as 1 mV rms.
-   Simulated, it is 1.15 to 1.47 mV rms at the latch inputs at 125 C, most of
-   it the reset noise left on DA and DB, and the row rose from 0.40 to
-   0.43 mV rms at fast_hot. The balance point with the strobe high gives
+   Simulated, it is 1.15 to 1.47 mV rms at the latch inputs at typical,
+   slow_cold and fast_hot (125 C), most of it the reset noise left on DA and
+   DB, and the row rose from 0.40 to 0.43 mV rms at fast_hot. The balance point with the strobe high gives
    .noise a gain of 0.17, but DA sits near 0.15 V there and the input pair
    is in triode, so the pair is biased as in its integration phase instead.
 
