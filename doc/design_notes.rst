@@ -115,14 +115,15 @@ models.
    ``comparator_noise`` took the StrongARM latch's input noise as 1 mV rms.
    Simulated, it is 1.15 to 1.47 mV rms at the latch inputs at typical,
    slow_cold and fast_hot (125 C), most of it the reset noise left on DA and
-   DB, and the row rose from 0.40 to 0.43 mV rms at fast_hot. The balance point with the strobe high gives
-   .noise a gain of 0.17, but DA sits near 0.15 V there and the input pair
-   is in triode, so the pair is biased as in its integration phase instead.
-   A transient at typical over 200 strobes, with trrandom sources of the
-   pair's white density on KP and of the precharge devices' current noise on
-   DA and DB (seeds 1 and 2), gave an S-curve sigma of 1.29 mV at the latch
-   inputs (1.53 and 1.00 mV for each seed alone) against 1.30 mV from the
-   bench. It took 18 minutes of CPU for each seed and stays out of CI.
+   DB, and the row rose from 0.40 to 0.43 mV rms at fast_hot. The balance
+   point with the strobe high gives .noise a gain of 0.17 at typical, but DA
+   sits near 0.15 V there and the input pair is in triode, so the pair is
+   biased as in its integration phase instead. A transient at typical over
+   200 strobes, with trrandom sources of the pair's white density on KP and
+   of the precharge devices' current noise on DA and DB (seeds 1 and 2), gave
+   an S-curve sigma of 1.29 mV at the latch inputs (1.53 and 1.00 mV for each
+   seed alone) against 1.30 mV from the bench. It took 18 minutes of CPU for
+   each seed and stays out of CI.
 
 
 3. Bias, VCM and steering
