@@ -427,16 +427,17 @@ models.
    degrees in reset and 93.8 degrees integrating, against 95.4 and 93.3
    with the ideal elements.
 
-6.3 Latch noise cannot be taken from .noise
-   With the strobe high and equal inputs, the latch's operating point is its
-   balance point, where the cross pair makes the small-signal gain from its
-   inputs about -gm_in/gm_cross (0.15 from the comparator input at fast_hot).
-   The output noise over that gain read 6.7 mV rms, and the input-referred
-   density over the 0.18 ns integration phase read 26 mV rms, neither of
-   which describes a decision. The latch term stays an assumed 1 mV rms at
-   its input, divided by the preamplifier gain. The noise sampled across the
-   input capacitors when auto-zero opens is now simulated: 0.101 mV rms at
-   fast_hot, against 0.100 mV of analytic kT/C.
+6.3 Latch noise from its integration phase
+   The latch's balance point with the strobe high has a finite .noise gain,
+   but DA sits near 0.15 V there with the input pair in triode, and the
+   density read there gives about 5 mV over the integration phase, which
+   describes no decision. ``comparator_noise`` biases the pair as in its
+   integration phase, integrates its input-referred density up to
+   1/(2 T_int), and adds the reset noise on DA and DB divided by the gain
+   from the latch inputs to DA - DB at the end of T_int (note 2.12). The
+   noise sampled across the input capacitors when auto-zero opens is
+   simulated too: 0.101 mV rms at fast_hot, against 0.100 mV of analytic
+   kT/C.
 
 6.4 Conversion step cap
    ``conversion`` at typical and 6.25 % gave code 16 with a 0.5 ns and a
