@@ -38,6 +38,18 @@ set_false_path -hold -from $async_inputs
 set_input_delay -clock clk -clock_fall -max 20.0 [get_ports decision]
 set_input_delay -clock clk -clock_fall -min 0.0  [get_ports decision]
 
+# Any other input comes from registers on CLK.
+set clocked_inputs {}
+foreach port [all_inputs -no_clocks] {
+  if { [lsearch -exact {pd rst_n convert decision} [get_name $port]] < 0 } {
+    lappend clocked_inputs $port
+  }
+}
+if { [llength $clocked_inputs] > 0 } {
+  set_input_delay -clock clk -max 20.0 $clocked_inputs
+  set_input_delay -clock clk -min 0.0  $clocked_inputs
+}
+
 # ------------------------------------------------------------------------------
 # Outputs
 # ------------------------------------------------------------------------------
