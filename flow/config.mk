@@ -13,6 +13,10 @@ export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/pwdc_control.sv
 export SDC_FILE           = $(FLOW_DESIGN_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# Keep the phase encoding of the RTL, as the project's own synthesis does, so
+# the flow times the same 32 registers as the gate-level benches.
+export SYNTH_ARGS = -nofsm
+
 # ------------------------------------------------------------------------------
 # Corners
 # ------------------------------------------------------------------------------
