@@ -17,6 +17,8 @@ export SYNTH_HDL_FRONTEND = slang
 # the flow times the same 32 registers as the gate-level benches.
 export SYNTH_ARGS = -nofsm
 
+export PRE_FLOORPLAN_TCL = $(FLOW_DESIGN_DIR)/keep_cells.tcl
+
 # ------------------------------------------------------------------------------
 # Corners
 # ------------------------------------------------------------------------------
@@ -29,7 +31,6 @@ export HOLD_SLACK_MARGIN = 0.1
 # Floorplan and placement
 # ------------------------------------------------------------------------------
 # A utilisation rather than a fixed die, so the floorplan follows the RTL.
-export PRE_FLOORPLAN_TCL = $(FLOW_DESIGN_DIR)/keep_cells.tcl
 export CORE_UTILIZATION  = 35
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY     = 0.60
@@ -44,6 +45,8 @@ export CTS_BUF_DISTANCE = 100
 # ------------------------------------------------------------------------------
 # Finishing
 # ------------------------------------------------------------------------------
+# Decap cells carry Metal1 across the cell, and filling comes after detailed
+# routing, so only empty fillers are used.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # ------------------------------------------------------------------------------
