@@ -486,3 +486,29 @@ models.
    without wire loads (81 degrees on the schematic with 613 fF on CAP_P).
    A shield over the active block alone gave 81 degrees but 4.16 fF on
    CAP_N, so the full shield is kept.
+
+
+8. Logic flow
+=============
+
+8.1 Detailed routing took 27 iterations
+   In the first run of ``flow`` on the platform's own tracks, one Metal3
+   spacing marker between VDD and the OVERFLOW pin stayed from iteration 3 to
+   26, and routing took 5 of the flow's 9 minutes. The platform's tracks miss
+   the cells' 0.48 um by 0.42 um grid. Tracks on that grid for Metal1 to
+   Metal5 and a layer adjustment of 0.3 bring routing to 4 iterations and the
+   flow to 3 minutes, with no violation.
+
+8.2 Clock buffer removed at global placement
+   The placer's buffer removal took out the sg13g2_buf_8 after the clock gate
+   (present after IO placement, gone after global placement). It is marked
+   dont_touch at floorplan.
+
+8.3 Phase register re-encoded
+   The flow's synthesis recoded the phase register one-hot, giving 36
+   flip-flops against the 32 of the project's own synthesis. With
+   ``SYNTH_ARGS = -nofsm`` the flow keeps the RTL's encoding.
+
+8.4 save_image stops in batch OpenROAD
+   Called straight from a script it ended with a stack trace. The picture is
+   taken inside ``gui::show`` with ``QT_QPA_PLATFORM=offscreen``.
