@@ -13,9 +13,10 @@
 * Statistical models: each run is one mismatch sample
 .param mc_mm_switch=1
 
-* The latch edges stopped one sample with a time step too small at gear
-* and the default reltol.
-.option reltol=1e-4
+* The latch edges stopped 3 of 12 samples with a time step too small under
+* gear, and none under trapezoidal integration, whose thresholds agree with
+* gear's within 0.001 LSB where both ran.
+.option reltol=1e-4 method=trap
 
 .param vcm={vdd/2}
 .param fs=0.36
