@@ -9,9 +9,9 @@ export TMPDIR   ?= /tmp
 LOGIC_PORTS := clk pd rst_n convert decision code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 \
                valid overflow busy window deint strobe phi_a phi_b reset_switch auto_zero
 
-.PHONY: all setup gmid sizes synth cosim layout flow flow-image check test signoff crossed conversion end-codes chip chip-wake clean
+.PHONY: all setup gmid sizes synth cosim model layout flow flow-image check test signoff crossed conversion end-codes chip chip-wake clean
 
-all: setup gmid synth cosim layout
+all: setup gmid synth cosim model layout
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -51,6 +51,16 @@ build/rtl/pwdc_control.vvp: rtl/pwdc_control.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s pwdc_control -o $@ rtl/pwdc_control.sv $(KITV)/sg13g2_stdcell.v $(KITV)/sg13g2_udp.v \
 	    2> build/rtl/iverilog.log || (cat build/rtl/iverilog.log; exit 1)
+
+# ------------------------------------------------------------------------------
+# Real-number model
+# ------------------------------------------------------------------------------
+model: build/model/pwdc_model.vvp
+
+build/model/pwdc_model.vvp: model/pwdc_model.sv model/pwdc_model_tb.sv rtl/pwdc_control.sv
+	mkdir -p build/model
+	iverilog -g2012 -s pwdc_model_tb -o $@ model/pwdc_model_tb.sv model/pwdc_model.sv rtl/pwdc_control.sv \
+	    $(KITV)/sg13g2_stdcell.v $(KITV)/sg13g2_udp.v 2> build/model/iverilog.log || (cat build/model/iverilog.log; exit 1)
 
 # ------------------------------------------------------------------------------
 # Logic flow

@@ -25,13 +25,13 @@
 * DEINT high holds STEER at the driver's own high level, so the integrating
 * copies carry the sink current into S as in de-integration.
 .subckt integrator_system VDDA VSS IREF DEINT S OUT VCM_AMP
-+ PHI_A PHI_A_B PHI_B PHI_B_B RESET AZ AZ_B
++ PHI_A PHI_A_B PHI_B PHI_B_B RESET RESET_B AZ AZ_B
 XBIAS VDDA VSS IREF VSS IB_STEER IB_DRV IB_AMP IB_CMP IB_VCM bias_mirror
 XV    VDDA VSS VCM IB_VCM VSS vcm_buffer
 XS    VDDA VSS TAIL DUMP VCM IB_STEER VSS steering_cell
 XD    VDDA VSS VSS VSS DEINT STEER STEER_B VCM IB_DRV VSS steering_driver
 XCORE VDDA VSS S OUT CAP_P CAP_N DUMP TAIL VCM_AMP STEER STEER_B
-+     PHI_A PHI_A_B PHI_B PHI_B_B RESET IB_AMP VSS integrator_core
++     PHI_A PHI_A_B PHI_B PHI_B_B RESET RESET_B IB_AMP VSS integrator_core
 XCMP  VDDA VSS CAP_N CAP_P AZ AZ_B VSS DECISION IB_CMP VSS comparator
 Lvcm  VCM VCM_AMP 1G
 Cw_vcm VCM    VSS 0.5p  $ wire estimate
@@ -63,18 +63,18 @@ Iref_bb VDDA iref_bb 1u
 * ------------------------------------------------------------------------------
 * Reset, unity gain through the reset gate, comparator auto-zeroing
 * ------------------------------------------------------------------------------
-Xsys_r VDDA 0 iref_r deint_lo s_r out_r vcm_r hi lo lo hi hi hi lo integrator_system
+Xsys_r VDDA 0 iref_r deint_lo s_r out_r vcm_r hi lo lo hi hi lo hi lo integrator_system
 Cac_r  ac_in vcm_r 1
 
 * ------------------------------------------------------------------------------
 * Integrating, orientation A at mid span and at the top
 * ------------------------------------------------------------------------------
 * A 1 GH inductor from OUT to S sets the operating point and is open above 1 kHz.
-Xsys_a VDDA 0 iref_a deint_hi s_a out_a vcm_a hi lo lo hi lo lo hi integrator_system
+Xsys_a VDDA 0 iref_a deint_hi s_a out_a vcm_a hi lo lo hi lo hi lo hi integrator_system
 Cac_a  ac_in vcm_a 1
 Lf_a   out_a s_a 1G
 
-Xsys_at VDDA 0 iref_at deint_hi s_at out_at vcm_at hi lo lo hi lo lo hi integrator_system
+Xsys_at VDDA 0 iref_at deint_hi s_at out_at vcm_at hi lo lo hi lo hi lo hi integrator_system
 Cac_at ac_in vcm_at 1
 Vo_at  out_at fb_at {fs}
 Lf_at  fb_at s_at 1G
@@ -82,11 +82,11 @@ Lf_at  fb_at s_at 1G
 * ------------------------------------------------------------------------------
 * Integrating, orientation B at mid span and at the bottom
 * ------------------------------------------------------------------------------
-Xsys_b VDDA 0 iref_b deint_hi s_b out_b vcm_b lo hi hi lo lo lo hi integrator_system
+Xsys_b VDDA 0 iref_b deint_hi s_b out_b vcm_b lo hi hi lo lo hi lo hi integrator_system
 Cac_b  ac_in vcm_b 1
 Lf_b   out_b s_b 1G
 
-Xsys_bb VDDA 0 iref_bb deint_hi s_bb out_bb vcm_bb lo hi hi lo lo lo hi integrator_system
+Xsys_bb VDDA 0 iref_bb deint_hi s_bb out_bb vcm_bb lo hi hi lo lo hi lo hi integrator_system
 Cac_bb ac_in vcm_bb 1
 Vo_bb  fb_bb out_bb {fs}
 Lf_bb  fb_bb s_bb 1G

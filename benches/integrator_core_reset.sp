@@ -27,12 +27,13 @@ It   tail 0    0.45u
 * Reset edge
 * ------------------------------------------------------------------------------
 Vrst   reset   0 PWL(0 0 {t_reset} 0 {t_reset+1n} {vdd})
+Vrst_b reset_b 0 PWL(0 {vdd} {t_reset} {vdd} {t_reset+1n} 0)
 
 * ------------------------------------------------------------------------------
 * Core, steering to DUMP
 * ------------------------------------------------------------------------------
 Xcore VDDA 0 s out capp capn dump tail vcm lo hi
-+ hi lo lo hi reset ib lo integrator_core
++ hi lo lo hi reset reset_b ib lo integrator_core
 
 .ic v(capp)={vcm} v(s)={vcm} v(capn)={vcm-swing} v(out)={vcm-swing}
 

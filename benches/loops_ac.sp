@@ -27,7 +27,7 @@ XV    VDDA VSS VCM IB_VCM VSS vcm_buffer
 XS    VDDA VSS TAIL DUMP VCM IB_STEER VSS steering_cell
 XD    VDDA VSS VSS VSS DEINT STEER STEER_B VCM IB_DRV VSS steering_driver
 XCORE VDDA VSS S OUT CAP_P CAP_N DUMP TAIL VCM STEER STEER_B
-+     VDDA VSS VSS VDDA VDDA IB_AMP VSS integrator_core
++     VDDA VSS VSS VDDA VDDA VSS IB_AMP VSS integrator_core
 Cw_vcm VCM    VSS 0.5p  $ wire estimate
 Cw_dump DUMP  VSS 20f   $ wire estimate
 Cw_ib1 IB_STEER VSS 50f $ wire estimate

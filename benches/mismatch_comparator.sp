@@ -13,10 +13,11 @@
 * Statistical models: each run is one mismatch sample
 .param mc_mm_switch=1
 
-* The latch edges stopped 3 of 12 samples with a time step too small under
-* gear, and none under trapezoidal integration, whose thresholds agree with
-* gear's within 0.001 LSB where both ran.
-.option reltol=1e-4 method=trap
+* The latch edges stopped 3 of 12 samples with a time step too small under a
+* 20 ns step cap, and 2 of 12 under trapezoidal integration. A 5 ns cap
+* passed all five of those, with thresholds within 0.002 LSB of the runs that
+* ended.
+.option reltol=1e-4
 
 .param vcm={vdd/2}
 .param fs=0.36
@@ -61,7 +62,7 @@ Cdec decision 0 5f
 Vt4  time_slow 0 {t4 + 120n}
 Vlsb lsb_volts 0 {lsb}
 
-.tran 2n {t5} 0 20n
+.tran 2n {t5} 0 5n
 .save v(vdda) v(decision) v(inp) v(inn) v(time_slow) v(lsb_volts)
 
 .control

@@ -56,8 +56,9 @@ Vmeas s s_pair 0
 * ------------------------------------------------------------------------------
 Vhi   hi 0 {vdd}
 Vrst  rst   0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+Vrstb rst_b 0 pwl(0 0 10n 0 10.1n {vdd})
 XCORE VDDA 0 s out cap_p cap_n dump 0 vcm 0 0
-+     hi 0 0 hi rst ib_amp 0 integrator_core
++     hi 0 0 hi rst rst_b ib_amp 0 integrator_core
 
 .control
 set num_threads=1

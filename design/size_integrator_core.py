@@ -16,16 +16,12 @@ UNIT_CAPACITANCE = 1e-12
 MIM_AREA = 1.5e-15         # F/um2, kit typical
 MIM_FRINGE = 40e-18        # F/um
 PLATE_BUDGET = 5e-15       # switch parasitic on the plate that moves to S
-PLATE_DEVICES = 3          # a gate to OUT and an NMOS to S on each plate
+PLATE_DEVICES = 4          # two transmission gates on each plate
 DIFFUSION = 0.34           # um, drain extension used for ad and pd
 JUNCTION_AREA = 1.0e-15    # F/um2, estimate for both device types
 JUNCTION_EDGE = 0.1e-15    # F/um
 OVERLAP = 0.3e-15          # F/um of width
 SWITCH_L = 0.5             # mid-rail conduction at slow_cold
-
-# Switches that close onto S are NMOS alone. At mid-rail a 0.5u PMOS half
-# conducts a tenth of the NMOS at slow_cold, and at fast_hot each PMOS
-# diffusion on S or a plate leaks about 36 pA into it from its well.
 RESET_W = 1.0
 PLATE_RESET_W = 6.0       # plate short, 3 mV to 0.02 LSB inside Reset at slow_cold
 STEERING = {"w": 1.0, "l": 0.5}
@@ -57,12 +53,12 @@ def design():
     plate = switch_width()
     sizes = {
         "XM1": dict(STEERING), "XM2": dict(STEERING),
-        "XM3": {"w": plate, "l": SWITCH_L},
+        "XM3": {"w": plate, "l": SWITCH_L}, "XM4": {"w": plate, "l": SWITCH_L},
         "XM5": {"w": plate, "l": SWITCH_L}, "XM6": {"w": plate, "l": SWITCH_L},
-        "XM7": {"w": plate, "l": SWITCH_L},
+        "XM7": {"w": plate, "l": SWITCH_L}, "XM8": {"w": plate, "l": SWITCH_L},
         "XM9": {"w": plate, "l": SWITCH_L}, "XM10": {"w": plate, "l": SWITCH_L},
-        "XM11": {"w": RESET_W, "l": SWITCH_L},
-        "XM13": {"w": PLATE_RESET_W, "l": SWITCH_L},
+        "XM11": {"w": RESET_W, "l": SWITCH_L}, "XM12": {"w": RESET_W, "l": SWITCH_L},
+        "XM13": {"w": PLATE_RESET_W, "l": SWITCH_L}, "XM14": {"w": PLATE_RESET_W, "l": SWITCH_L},
     }
     for name, size in size_integrator_amp.sizes().items():
         sizes[f"XAMP.{name}"] = size

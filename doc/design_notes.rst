@@ -126,6 +126,17 @@ models.
    each seed and stays out of CI.
 
 
+2.13 Open: held nodes float in power-down
+   In power-down the auto-zero switches are off and the comparator's six held
+   nodes float, so their level at PD release follows from the run before.
+   In one ``wakeup`` run at slow_cold they started at 0.07 V, the plates'
+   fall at release took them below ground, and the auto-zero switches pulled
+   VB down to -0.24 V, after which its 400 kohm source needed several us to
+   recover (note 4.18). Every CI run with the present core recovered within
+   Wake, but nothing holds those nodes in power-down. A power-down switch to
+   VB on each held node, and a VB buffered against the switches' charge, are
+   the planned fix.
+
 3. Bias, VCM and steering
 =========================
 
@@ -332,18 +343,18 @@ models.
    0.41 us).
 
 
-4.17 Conversion error grows with duty
+4.17 Open: conversion error grows with duty
    The fractional readout of the CI run of commit 432e91f gives plate errors
    of 0.27, 0.50 and 0.77 LSB at slow_cold for 6.25, 50 and 93.75 %, -0.05,
    0.16 and 0.30 LSB at typical, and -0.58, -0.25 and -0.04 LSB at fast_hot.
    The comparator's readout agrees within 0.01 LSB, so the error is in the
-   integrated charge. Two causes were found.
+   integrated charge. Two causes were found, and neither is mended yet.
 
    At fast_hot the three points fit -0.62 (1 - P) LSB within 0.06 LSB, which
    is a constant current into S against the sink over the 256 cycles of
    Integrate and the 256 P cycles of De-integrate: about 1.1 nA, ten times
    the 0.1 nA budget line. Note 4.18 traces it to the PMOS halves of the
-   switches on S and the plates, and removes them.
+   switches on S and the plates.
 
    At typical and slow_cold the per-pulse shrink of ``pulse_charge`` in the
    same CI run, times 512 pulses, predicts 0.15, 0.18 and 0.28 LSB at typical
@@ -353,7 +364,7 @@ models.
    3.12, row pulse_shrink_spread). The 6.25 % point sits about 0.2 LSB below
    this prediction at both corners, and that part is not traced.
 
-4.18 Leakage of 0.65 nA into S at fast_hot
+4.18 Open: leakage of 0.65 nA into S at fast_hot
    With the extracted core held in orientation A at fast_hot and its current
    steered to DUMP, the plate difference drifted by 0.056 mV in 3 us, about
    0.65 nA into the S side, whatever the voltage across the plates. Single
@@ -361,20 +372,22 @@ models.
    0.5 um PMOS, whose diffusions face a well at 1.32 V, against -1 pA for an
    off NMOS. The 6 um PMOS half of the plate short alone gave about 0.44 nA.
    At slow_cold the PMOS halves carry little at mid-rail (0.5 um by 0.5 um
-   conducts 300 kohm at 0.54 V against 33 kohm for the NMOS). The switches
-   that close onto S and the plate short are now NMOS alone, and only the
-   gates to OUT keep a PMOS half. The schematic core's drift fell from 0.69
-   to 0.055 nA, and ``core_reset`` gives 0.27 us at slow_cold. A conversion
-   at fast_hot and 6.25 % on the extracted core now reads code 16 with a
-   plate error of -0.14 LSB, against 15 and -0.58 LSB before (``signoff
-   sim``, one run each way).
+   conducts 300 kohm at 0.54 V against 33 kohm for the NMOS).
 
-   In power-down S no longer follows OUT to VDDA, because no PMOS joins them.
-   The amplifier then starts with S near VDDA/2 while VCM rises from 0 V, so
-   OUT falls to 0.39 V before it settles, and ``wakeup`` at slow_cold rose
-   from 0.66 to 1.39 us against its 2 us limit. ``integrator_ac`` at
-   slow_cold moved by under 0.5 degree, and ``powerdown`` at fast_hot reads
-   1.45 uA.
+   A core with NMOS alone on S and on the plate short cut the schematic
+   drift to 0.055 nA, and a conversion at fast_hot and 6.25 % read code 16
+   with a plate error of -0.14 LSB (code 15 and -0.58 LSB before). It was
+   taken back, because it broke the comparator at slow_cold: the end-code
+   runs at 1, 2, 254 and 255 all read 0. Without a PMOS the plates leave
+   VDDA slowly at PD release and OUT falls to 0.39 V, and the comparator's
+   held gates, which float in power-down and started near 0.07 V in that
+   run, were kicked below ground. The auto-zero switches then pulled the
+   replica level VB down to -0.24 V, and its 400 kohm source recharged it
+   by only 0.2 V in 3 us. A narrow PMOS on the reset switch did not change
+   this, and restoring the PMOS plate short left VB at 0.55 V, 0.1 V low,
+   3 us after release (``wakeup`` at slow_cold with the held nodes saved).
+   The leakage fix therefore waits for a defined power-down level on the
+   comparator's held nodes and a stiffer VB (note 2.13).
 
 5. Simulation time
 ==================

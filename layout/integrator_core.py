@@ -134,8 +134,10 @@ ROWS = [
     # Plate terminals share one minimum diffusion between two gates, and the
     # plate short is two fingers around a single CAP_N diffusion.
     ("switch_p", "pmos", [
-        mos("m10", "pmos", 0.5, 0.5, ["OUT", "CAP_P"], ["PHI_B_B"]),
-        mos("m6", "pmos", 0.5, 0.5, ["CAP_N", "OUT"], ["PHI_A_B"]),
+        mos("m12", "pmos", 1.0, 0.5, ["OUT", "S"], ["RESET_B"]),
+        mos("m4_m10", "pmos", 1.0, 0.5, ["S", "CAP_P", "OUT"], ["PHI_A_B", "PHI_B_B"]),
+        mos("m6_m8", "pmos", 1.0, 0.5, ["OUT", "CAP_N", "S"], ["PHI_A_B", "PHI_B_B"]),
+        mos("m14", "pmos", 6.0, 0.5, ["CAP_P", "CAP_N", "CAP_P"], ["RESET_B", "RESET_B"]),
     ]),
     ("switch_n", "nmos", [
         mos("m1_m2", "nmos", 2 * STEER_W, STEER_L, ["S", "TAIL", "DUMP"], ["STEER", "STEER_B"]),
@@ -150,7 +152,7 @@ ROWS = [
 LOCAL_COLUMNS = ["CAP_N", "CAP_P"]
 
 PORTS = ["VDDA", "VSS", "S", "OUT", "CAP_P", "CAP_N", "DUMP", "TAIL", "VCM", "STEER", "STEER_B",
-         "PHI_A", "PHI_A_B", "PHI_B", "PHI_B_B", "RESET", "IB", "PD"]
+         "PHI_A", "PHI_A_B", "PHI_B", "PHI_B_B", "RESET", "RESET_B", "IB", "PD"]
 
 
 def variant_name(device):

@@ -4,7 +4,7 @@
 .include "integrator_amp.sp"
 
 .subckt integrator_core VDDA VSS S OUT CAP_P CAP_N DUMP TAIL VCM STEER STEER_B
-+ PHI_A PHI_A_B PHI_B PHI_B_B RESET IB PD
++ PHI_A PHI_A_B PHI_B PHI_B_B RESET RESET_B IB PD
 
 * ------------------------------------------------------------------------------
 * Amplifier
@@ -21,23 +21,26 @@ XM2   DUMP         STEER_B      TAIL         VSS  sg13_lv_nmos w=1u l=0.5u ng=1 
 * ------------------------------------------------------------------------------
 * Orientation and reset gates
 * ------------------------------------------------------------------------------
-* Orientation A. Only the gates to OUT, which swings near the rails, carry a
-* PMOS half: at S a PMOS adds little conduction and leaks from its well.
+* Orientation A
 XM3   CAP_P        PHI_A        S            VSS  sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ L 0.5u conducts at mid-rail at slow_cold
-XM5   CAP_N        PHI_A        OUT          VSS  sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ three plate devices 1.5 fF
+XM4   CAP_P        PHI_A_B      S            VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XM5   CAP_N        PHI_A        OUT          VSS  sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ four plate devices 2 fF
 XM6   CAP_N        PHI_A_B      OUT          VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * Orientation B
 XM7   CAP_N        PHI_B        S            VSS  sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XM8   CAP_N        PHI_B_B      S            VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XM9   CAP_P        PHI_B        OUT          VSS  sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XM10  CAP_P        PHI_B_B      OUT          VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * Reset
 XM11  OUT          RESET        S            VSS  sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ wider for the reset loop pole
+XM12  OUT          RESET_B      S            VDDA sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * The plates discharge through this gate, not through the orientation gates,
 * whose resistance would leave 32 pF a time constant near 1 us.
 XM13  CAP_P        RESET        CAP_N        VSS  sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ 3 mV to 0.02 LSB within Reset at slow_cold
+XM14  CAP_P        RESET_B      CAP_N        VDDA sg13_lv_pmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
 * ------------------------------------------------------------------------------
 * Capacitor array

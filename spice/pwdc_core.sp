@@ -52,6 +52,6 @@ XVCM  VDDA VSS VCM IB_VCM PD vcm_buffer
 XSINK VDDA VSS TAIL DUMP VCM IB_STEER PD steering_cell
 XDRV  VDDA VSS PULSE WINDOW DEINT STEER STEER_B VCM IB_DRV PD steering_driver
 XINT  VDDA VSS S OUT CAP_P CAP_N DUMP TAIL VCM STEER STEER_B PHI_A PHI_A_B PHI_B PHI_B_B
-+     RESET IB_AMP PD integrator_core
++     RESET RESET_B IB_AMP PD integrator_core
 XCMP  VDDA VSS CAP_N CAP_P AZ AZ_B STROBE DECISION IB_CMP PD comparator
 .ends pwdc_core
