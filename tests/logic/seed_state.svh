@@ -1,0 +1,74 @@
+// =============================================================================
+// seed_state.svh : random state of the control's registers, RTL
+// =============================================================================
+// Forcing a variable and releasing it leaves the value in place until its
+// process next assigns it. The phase takes one of its named values, because
+// Icarus casts no hierarchical enum, so the spare encoding is left to the
+// netlist's seeding. The clock-gate latch is a kit cell and is set through
+// its own nets.
+logic [1:0] seed_stage;
+logic [1:0] seed_convert_sync;
+logic [2:0] seed_phase;
+logic [7:0] seed_count;
+logic [7:0] seed_held_code;
+logic [8:0] seed_single;
+logic       seed_gate;
+
+task seed_state(input int seed);
+  int draw;
+  // Consecutive small seeds give alike first draws, so the first is dropped.
+  draw              = seed;
+  void'($random(draw));
+  seed_stage        = $random(draw);
+  seed_convert_sync = $random(draw);
+  seed_phase        = $random(draw);
+  seed_count        = $random(draw);
+  seed_held_code    = $random(draw);
+  seed_single       = $random(draw);
+  seed_gate         = $random(draw);
+
+  force dut.u_always_on.stage          = seed_stage;
+  force dut.u_sequencer.convert_sync   = seed_convert_sync;
+  case (seed_phase)
+    3'd0:    force dut.u_sequencer.phase = dut.u_sequencer.WAKE;
+    3'd1:    force dut.u_sequencer.phase = dut.u_sequencer.IDLE;
+    3'd2:    force dut.u_sequencer.phase = dut.u_sequencer.RESET;
+    3'd3:    force dut.u_sequencer.phase = dut.u_sequencer.INTEG;
+    3'd4:    force dut.u_sequencer.phase = dut.u_sequencer.FLIP;
+    3'd5:    force dut.u_sequencer.phase = dut.u_sequencer.DEINT;
+    default: force dut.u_sequencer.phase = dut.u_sequencer.DONE;
+  endcase
+  force dut.u_sequencer.count          = seed_count;
+  force dut.u_sequencer.held_code      = seed_held_code;
+  force dut.u_sequencer.held_overflow  = seed_single[0];
+  force dut.u_sequencer.held_valid     = seed_single[1];
+  force dut.u_sequencer.held_busy      = seed_single[2];
+  force dut.u_sequencer.window         = seed_single[3];
+  force dut.u_sequencer.deint          = seed_single[4];
+  force dut.u_sequencer.phi_b          = seed_single[5];
+  force dut.u_sequencer.reset_switch   = seed_single[6];
+  force dut.u_sequencer.phi_a          = seed_single[7];
+  force dut.u_sequencer.auto_zero      = seed_single[8];
+  force dut.u_sequencer.u_clock_gate.int_fwire_clk = 1'b1;
+  force dut.u_sequencer.u_clock_gate.delayed_GATE  = seed_gate;
+  #0.001;
+  force dut.u_sequencer.u_clock_gate.int_fwire_clk = 1'b0;
+  #0.001;
+
+  release dut.u_always_on.stage;
+  release dut.u_sequencer.convert_sync;
+  release dut.u_sequencer.phase;
+  release dut.u_sequencer.count;
+  release dut.u_sequencer.held_code;
+  release dut.u_sequencer.held_overflow;
+  release dut.u_sequencer.held_valid;
+  release dut.u_sequencer.held_busy;
+  release dut.u_sequencer.window;
+  release dut.u_sequencer.deint;
+  release dut.u_sequencer.phi_b;
+  release dut.u_sequencer.reset_switch;
+  release dut.u_sequencer.phi_a;
+  release dut.u_sequencer.auto_zero;
+  release dut.u_sequencer.u_clock_gate.delayed_GATE;
+  release dut.u_sequencer.u_clock_gate.int_fwire_clk;
+endtask
