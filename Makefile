@@ -6,8 +6,8 @@ KITV     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR   ?= /tmp
 
-LOGIC_PORTS := clk pd rst_n convert decision code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 \
-               valid overflow busy window deint strobe phi_a phi_b reset_switch auto_zero
+LOGIC_PORTS := clk pd rst_n convert decision rate_0 rate_1 code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 \
+               valid overflow busy waiting window deint strobe phi_a phi_b reset_switch auto_zero
 
 .PHONY: all setup gmid sizes synth cosim layout check test signoff crossed conversion end-codes chip chip-wake clean
 

@@ -23,14 +23,16 @@ vrst  rst_src   0 pwl(0 0 200n 0 200.5n {vdd})
 rrst  rst_src   rst_n 1k
 vcnv  cnv_src   0 {vdd}
 rcnv  cnv_src   convert 1k
+rrt1  rate1     0 1k
+rrt0  rate0     0 1k
 vpd   pd_src    0 pwl(0 {vdd} {pd_release} {vdd} {pd_release + 0.5n} 0)
 rpd   pd_src    pd 1k
 vdec  dec_src   0 {vdd}
 rdec  dec_src   decision 1k
 
 * logic
-XLOGIC clk pd rst_n convert decision code0 code1 code2 code3 code4 code5 code6 code7
-+      valid overflow busy window deint strobe phi_a phi_b reset_switch auto_zero
+XLOGIC clk pd rst_n convert decision rate0 rate1 code0 code1 code2 code3 code4 code5 code6 code7
++      valid overflow busy waiting window deint strobe phi_a phi_b reset_switch auto_zero
 +      vddd_sw vddd 0 pwdc_logic
 
 * loads: the control drivers of pwdc_core and the pins
@@ -52,6 +54,7 @@ cl7 code7 0 20f
 clv valid 0 20f
 clo overflow 0 20f
 clb busy 0 20f
+clw waiting 0 20f
 
 * Twenty whole clock cycles of late Wake, Reset and early Integrate, where
 * the counter toggles as it does through a conversion.

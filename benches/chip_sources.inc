@@ -19,12 +19,14 @@ vrst  rst_src   0 pwl(0 0 200n 0 200.5n {vdd})
 rrst  rst_src   rst_n 1k
 vcnv  cnv_src   0 {vdd}
 rcnv  cnv_src   convert 1k
+rrt1  rate1     0 1k
+rrt0  rate0     0 1k
 vpd   pd_src    0 pwl(0 {vdd} {pd_release} {vdd} {pd_release + 0.5n} 0)
 rpd   pd_src    pd 1k
 
 * IP
-XIP vdda vddd 0 iref_pin clk pulse rst_n pd convert
-+   code7 code6 code5 code4 code3 code2 code1 code0 valid overflow busy pwdc
+XIP vdda vddd 0 iref_pin clk pulse rst_n pd convert rate1 rate0
++   code7 code6 code5 code4 code3 code2 code1 code0 valid overflow busy waiting pwdc
 
 * outputs loaded as pins
 cl0 code0 0 20f
@@ -38,3 +40,4 @@ cl7 code7 0 20f
 clv valid 0 20f
 clo overflow 0 20f
 clb busy 0 20f
+clw waiting 0 20f

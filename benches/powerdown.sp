@@ -28,12 +28,14 @@ vrst  rst_src   0 {vdd}
 rrst  rst_src   rst_n 1k
 vcnv  cnv_src   0 {vdd}
 rcnv  cnv_src   convert 1k
+rrt1  rate1     0 1k
+rrt0  rate0     0 1k
 vpd   pd_src    0 {vdd}
 rpd   pd_src    pd 1k
 
 * IP
-XIP vdda vddd 0 iref_pin clk pulse rst_n pd convert
-+   code7 code6 code5 code4 code3 code2 code1 code0 valid overflow busy pwdc
+XIP vdda vddd 0 iref_pin clk pulse rst_n pd convert rate1 rate0
++   code7 code6 code5 code4 code3 code2 code1 code0 valid overflow busy waiting pwdc
 
 * Floating islands in power-down made the operating point singular at -40 C.
 * A 1 Tohm shunt on every node adds at most a few nA to the supply current.

@@ -24,6 +24,8 @@ vrst  rst_src   0 {vdd}
 rrst  rst_src   rst_n 1k
 vcnv  cnv_src   0 0
 rcnv  cnv_src   convert 1k
+rrt1  rate1     0 1k
+rrt0  rate0     0 1k
 vpd   pd_src    0 pwl(0 {vdd} {t_release} {vdd} {t_release + 0.5n} 0)
 rpd   pd_src    pd 1k
 
@@ -32,10 +34,11 @@ XCORE vdda vddd vddd_sw 0 iref_pin pulse pd
 +     window deint strobe phi_a phi_b reset_switch auto_zero decision pwdc_core
 
 * control RTL
-aadc [clk pd rst_n convert decision] [d_clk d_pd d_rst_n d_convert d_decision] to_digital
-adut [d_clk d_pd d_rst_n d_convert d_decision]
+aadc [clk pd rst_n convert decision rate1 rate0] [d_clk d_pd d_rst_n d_convert d_decision d_rate1 d_rate0]
++    to_digital
+adut [d_clk d_pd d_rst_n d_convert d_decision d_rate1 d_rate0]
 +    [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid d_overflow d_busy
-+     d_window d_deint d_strobe d_phi_a d_phi_b d_reset_switch d_auto_zero] control
++     d_window d_deint d_strobe d_phi_a d_phi_b d_reset_switch d_auto_zero d_waiting] control
 adac [d_window d_deint d_strobe d_phi_a d_phi_b d_reset_switch d_auto_zero]
 +    [window deint strobe phi_a phi_b reset_switch auto_zero] to_analog
 .model to_digital adc_bridge(in_low='vdd/2' in_high='vdd/2' rise_delay=50p fall_delay=50p)

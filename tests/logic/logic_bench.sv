@@ -16,6 +16,7 @@ module logic_bench;
   logic pd      = 1'b0;
   logic rst_n   = 1'b0;
   logic convert = 1'b0;
+  logic [1:0] rate = 2'b00;
 
   // 20 MHz pulse train, not in phase with CLK
   real  pulse_width = 25.0;
@@ -40,14 +41,14 @@ module logic_bench;
   // Control and analog stand-in
   // ---------------------------------------------------------------------------
   wire [7:0] code;
-  wire       valid, overflow, busy;
+  wire       valid, overflow, busy, waiting;
   wire       window, deint, strobe, phi_a, phi_b, reset_switch, auto_zero;
   wire       decision;
 
   pwdc_control dut (
-    .clk, .pd, .rst_n, .convert, .decision,
+    .clk, .pd, .rst_n, .convert, .decision, .rate,
     .code, .valid, .overflow, .busy,
-    .window, .deint, .strobe, .phi_a, .phi_b, .reset_switch, .auto_zero
+    .window, .deint, .strobe, .phi_a, .phi_b, .reset_switch, .auto_zero, .waiting
   );
 
   pwdc_analog_standin analog (
@@ -143,6 +144,7 @@ module logic_bench;
     int    code;
     bit    overflow;
     int    start_edge;
+    int    waited;
     string pattern;
   endclass
 
@@ -153,6 +155,7 @@ module logic_bench;
   int                  done_code[$];
   bit                  done_overflow[$];
   int                  done_start_edge[$];
+  int                  done_waited[$];
   string               done_pattern[$];
 
   logic [CONTROLS-1:0] trace[$];
@@ -161,14 +164,20 @@ module logic_bench;
   bit                  interrupted       = 1'b0;
   int                  rising_edges      = 0;
   int                  start_edge;
+  int                  waited;
   int                  result_code;
   bit                  result_overflow;
   int                  expected_code     = 0;
   bit                  expected_overflow = 1'b0;
+  int                  waiting_cycles    = 0;
+  bit                  rate_chosen       = 1'b0;
 
   always @(posedge clk) rising_edges++;
 
-  always @(posedge pd or negedge rst_n) if (recording) interrupted = 1'b1;
+  always @(posedge pd or negedge rst_n) begin
+    if (recording) interrupted = 1'b1;
+    waiting_cycles = 0;
+  end
 
   function automatic logic [CONTROLS-1:0] controls();
     return {busy, valid, window, deint, strobe, phi_a, phi_b, reset_switch, auto_zero};
@@ -181,6 +190,7 @@ module logic_bench;
     result.code        = result_code;
     result.overflow    = result_overflow;
     result.start_edge  = start_edge;
+    result.waited      = waited;
     result.pattern     = "";
     if (!result.interrupted) begin
       int length = 2 * (264 + expected_code);
@@ -201,6 +211,7 @@ module logic_bench;
     done_code.push_back(result.code);
     done_overflow.push_back(result.overflow);
     done_start_edge.push_back(result.start_edge);
+    done_waited.push_back(result.waited);
     done_pattern.push_back(result.pattern);
     recording   = 1'b0;
     done_seen   = 1'b0;
@@ -214,22 +225,29 @@ module logic_bench;
     done_code.delete();
     done_overflow.delete();
     done_start_edge.delete();
+    done_waited.delete();
     done_pattern.delete();
   endfunction
 
   function automatic void take_sample(int half);
     logic [CONTROLS-1:0] now = controls();
 
-    if ((^{code, overflow, now}) === 1'bx)
+    if ((^{code, overflow, waiting, now}) === 1'bx)
       miss($sformatf("unknown output at %0t ns: CODE %b OVERFLOW %b VALID %b controls %b%s", $time / 1000, code, overflow, valid, now,
                      differences(now, REST)));
 
-    if ((pd || !rst_n) && {code, valid, overflow, busy} !== 11'b0)
+    if (waiting === 1'b1 && half == 0) waiting_cycles++;
+    if (waiting === 1'b1 && (recording || busy === 1'b1 || !rate_chosen))
+      miss($sformatf("WAITING high outside a timed wait at %0t", $time));
+
+    if ((pd || !rst_n) && {code, valid, overflow, busy, waiting} !== 12'b0)
       miss($sformatf("outputs not low in power-down or reset at %0t", $time));
 
     if (!recording && half == 0 && busy === 1'b1) begin
-      recording  = 1'b1;
-      start_edge = rising_edges;
+      recording      = 1'b1;
+      start_edge     = rising_edges;
+      waited         = waiting_cycles;
+      waiting_cycles = 0;
     end
 
     if (recording) begin
@@ -265,7 +283,7 @@ module logic_bench;
   // Any change of an output while CLK is stopped
   bit watching = 1'b0;
   int changes  = 0;
-  always @(code, valid, overflow, busy, window, deint, strobe, phi_a, phi_b, reset_switch, auto_zero)
+  always @(code, valid, overflow, busy, waiting, window, deint, strobe, phi_a, phi_b, reset_switch, auto_zero)
     if (watching) changes++;
 
   // ---------------------------------------------------------------------------
@@ -306,6 +324,18 @@ module logic_bench;
     edges = -1;
   endtask
 
+  // Rising edges after this instant up to the one at which WAITING falls
+  task automatic edges_to_wait_end(output int edges, input int limit);
+    edges = 0;
+    while (edges < limit) begin
+      @(posedge clk);
+      edges++;
+      #1.5;
+      if (waiting === 1'b0) return;
+    end
+    edges = -1;
+  endtask
+
   // Power down for 1 us, release PD in the low half of a cycle and check the
   // 22 edges to BUSY.
   task automatic wake(bit convert_level);
@@ -327,13 +357,13 @@ module logic_bench;
 
   task automatic next_result(output result_t result);
     int guard = 0;
-    while (done_code.size() == 0 && guard < 1200) begin
+    while (done_code.size() == 0 && guard < 17000) begin
       @(posedge clk);
       #2;
       guard++;
     end
     if (done_code.size() == 0) begin
-      miss("no conversion ended within 1200 cycles");
+      miss("no conversion ended within 17000 cycles");
       result = new;
       result.interrupted = 1'b1;
       result.valid_seen  = 1'b0;
@@ -347,6 +377,7 @@ module logic_bench;
     result.code        = done_code.pop_front();
     result.overflow    = done_overflow.pop_front();
     result.start_edge  = done_start_edge.pop_front();
+    result.waited      = done_waited.pop_front();
     result.pattern     = done_pattern.pop_front();
   endtask
 
@@ -384,7 +415,7 @@ module logic_bench;
   endtask
 
   function automatic bit outputs_low();
-    return {code, valid, overflow, busy} === 11'b0;
+    return {code, valid, overflow, busy, waiting} === 12'b0;
   endfunction
 
   // ---------------------------------------------------------------------------
@@ -568,6 +599,52 @@ module logic_bench;
 
     next_result(result);
     check_result(result);
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Conversion-rate timer
+  // ---------------------------------------------------------------------------
+  function automatic void choose_rate(logic [1:0] setting);
+    rate        = setting;
+    rate_chosen = setting != 2'b00;
+  endfunction
+
+  // Timed conversions start every PERIOD cycles, WAITING is high from the
+  // edge after Done to the next start, and BUSY is low meanwhile.
+  task automatic timer_rate(logic [1:0] setting, int period, int conversions, int k);
+    result_t result;
+    int      first_start;
+
+    set_duty(k);
+    choose_rate(setting);
+    wake(1'b1);
+    next_result(result);
+    check_result(result);
+    first_start = result.start_edge;
+    for (int index = 1; index < conversions; index++) begin
+      next_result(result);
+      check_result(result);
+      if (result.start_edge - first_start != index * period)
+        miss($sformatf("conversion %0d started %0d edges after the first, expected %0d", index,
+                       result.start_edge - first_start, index * period));
+      if (result.waited != period - 264 - expected_code)
+        miss($sformatf("WAITING high for %0d cycles, expected %0d", result.waited,
+                       period - 264 - expected_code));
+    end
+  endtask
+
+  // Returns in a timed wait, 100 cycles after Done, 10 ns into a low half
+  task automatic in_timed_wait();
+    result_t result;
+    set_duty(64);
+    choose_rate(2'b01);
+    wake(1'b1);
+    next_result(result);
+    check_result(result);
+    repeat (100) @(posedge clk);
+    @(negedge clk);
+    #10;
+    if (waiting !== 1'b1) miss("WAITING low in the wait");
   endtask
 
   // ---------------------------------------------------------------------------
@@ -765,6 +842,79 @@ module logic_bench;
     end
     begin_case("clock_stop_low_in_deint");
     clock_stop(4, 1'b1);
+    end_case();
+
+    // Conversion-rate timer
+    begin_case("timer_rate_1024");
+    timer_rate(2'b01, 1024, 3, 40);
+    end_case();
+
+    begin_case("timer_rate_4096");
+    timer_rate(2'b10, 4096, 2, 200);
+    end_case();
+
+    begin_case("timer_rate_16384");
+    timer_rate(2'b11, 16384, 2, 255);
+    end_case();
+
+    begin_case("timer_convert_drop_in_wait");
+    in_timed_wait();
+    convert = 1'b0;
+    edges_to_wait_end(edges, 10);
+    if (edges != 3) miss($sformatf("WAITING fell %0d edges after CONVERT, expected 3", edges));
+    before_code = code;
+    repeat (2000) @(posedge clk);
+    if (done_code.size() != 0) miss("conversion after CONVERT fell");
+    if (code !== before_code[7:0]) miss("CODE not held while idle");
+    choose_rate(2'b00);
+    end_case();
+
+    begin_case("timer_pd_in_wait");
+    in_timed_wait();
+    pd = 1'b1;
+    #0.2;
+    if (!outputs_low()) miss("outputs not low at once");
+    #29.8;
+    pd = 1'b0;
+    edges_to_busy(edges, 60);
+    if (edges != 22) miss($sformatf("%0d edges from PD release to BUSY, expected 22", edges));
+    next_result(result);
+    check_result(result);
+    if (result.waited != 0) miss("WAITING high between PD release and the first conversion");
+    choose_rate(2'b00);
+    end_case();
+
+    begin_case("timer_back_to_back_chosen_in_wait");
+    in_timed_wait();
+    rate = 2'b00;
+    edges_to_busy(edges, 10);
+    if (edges != 3) miss($sformatf("BUSY %0d edges after RATE fell to 0, expected 3", edges));
+    choose_rate(2'b00);
+    next_result(result);
+    check_result(result);
+    next_result(result);
+    check_result(result);
+    if (result.waited != 0) miss("WAITING high between back-to-back conversions");
+    end_case();
+
+    // A rate chosen in a conversion counts its first interval from the edge
+    // at which it leaves the synchroniser, the second after the change.
+    begin_case("timer_rate_chosen_mid_conversion");
+    set_duty(64);
+    choose_rate(2'b00);
+    wake(1'b1);
+    wait_cycle(100);
+    #58.5;
+    choose_rate(2'b01);
+    next_result(result);
+    check_result(result);
+    first_start = result.start_edge;
+    next_result(result);
+    check_result(result);
+    if (result.start_edge - first_start != 102 + 1024)
+      miss($sformatf("next conversion %0d edges after the first, expected %0d", result.start_edge - first_start,
+                     102 + 1024));
+    choose_rate(2'b00);
     end_case();
 
     $display("cases = %0d", cases);

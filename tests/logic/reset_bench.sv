@@ -10,6 +10,7 @@ module reset_bench;
   logic pd      = 1'b0;
   logic rst_n   = 1'b1;
   logic convert = 1'b1;
+  logic [1:0] rate = 2'b01;
 
   logic pulse = 1'b0;
   initial begin
@@ -23,14 +24,14 @@ module reset_bench;
   end
 
   wire [7:0] code;
-  wire       valid, overflow, busy;
+  wire       valid, overflow, busy, waiting;
   wire       window, deint, strobe, phi_a, phi_b, reset_switch, auto_zero;
   wire       decision;
 
   pwdc_control dut (
-    .clk, .pd, .rst_n, .convert, .decision,
+    .clk, .pd, .rst_n, .convert, .decision, .rate,
     .code, .valid, .overflow, .busy,
-    .window, .deint, .strobe, .phi_a, .phi_b, .reset_switch, .auto_zero
+    .window, .deint, .strobe, .phi_a, .phi_b, .reset_switch, .auto_zero, .waiting
   );
 
   pwdc_analog_standin analog (
@@ -45,13 +46,13 @@ module reset_bench;
   // ---------------------------------------------------------------------------
   // Each output bit counts once if it is ever X or Z from 1 ns after the
   // reset input is asserted to the end of the run.
-  localparam int OUTPUTS = 18;
+  localparam int OUTPUTS = 19;
 
   bit                 armed = 1'b0;
   logic [OUTPUTS-1:0] ever_unknown = '0;
 
   function automatic logic [OUTPUTS-1:0] outputs();
-    return {code, valid, overflow, busy, window, deint, strobe, phi_a, phi_b, reset_switch, auto_zero};
+    return {code, valid, overflow, busy, waiting, window, deint, strobe, phi_a, phi_b, reset_switch, auto_zero};
   endfunction
 
   task automatic sample();
@@ -89,8 +90,8 @@ module reset_bench;
     pd    = 1'b0;
     rst_n = 1'b1;
 
-    // Wake and two conversions
-    repeat (1200) @(posedge clk);
+    // Wake and two conversions 1024 cycles apart
+    repeat (1600) @(posedge clk);
 
     unknown = 0;
     for (int index = 0; index < OUTPUTS; index++) unknown += ever_unknown[index];
