@@ -32,9 +32,10 @@ module pwdc_always_on (
 
   assign clear_n = rst_n & ~pd;
 
-  // The stages see no clock in power-down, where they only leak. A runt edge
-  // as PD changes meets a stage that PD is clearing at the same time.
-  assign clock = clk & ~pd;
+  // The stages see no clock in power-down, where they only leak. A latch
+  // gate in place of an AND keeps a release of PD while CLK is high from
+  // making an edge of its own as the clear lifts.
+  sg13g2_lgcp_1 u_stage_gate (.GCLK(clock), .CLK(clk), .GATE(~pd));
 
   always_ff @(posedge clock or negedge clear_n)
     if (!clear_n) stage <= 2'b00;
