@@ -237,6 +237,7 @@ module pwdc_model (
     .rst_n        (rst_n),
     .convert      (convert),
     .decision     (decision),
+    .rate         (2'b00),
     .code         (code),
     .valid        (valid),
     .overflow     (overflow),
@@ -247,7 +248,8 @@ module pwdc_model (
     .phi_a        (phi_a),
     .phi_b        (phi_b),
     .reset_switch (reset_switch),
-    .auto_zero    (auto_zero)
+    .auto_zero    (auto_zero),
+    .waiting      ()
   );
 
   pwdc_analog u_analog (
