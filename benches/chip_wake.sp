@@ -17,7 +17,7 @@
 * As in chip.sp, gear integration stops at clock edges in wake-up.
 .option method=trap
 
-.save v(clk) v(pd) v(busy) v(valid) v(overflow) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+.save v(clk) v(pd) v(busy) v(valid) v(overflow) v(waiting) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 + v(xip.vddd_sw) v(xip.xlogic.run) v(xip.logic_window) v(xip.logic_deint) v(xip.logic_strobe) v(xip.logic_phi_a)
 + v(xip.logic_phi_b) v(xip.logic_reset) v(xip.logic_az)
 .tran 0.5n {tstop}
@@ -26,7 +26,7 @@
 run
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(clk) v(pd) v(busy) v(valid) v(overflow) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(xip.vddd_sw) v(xip.xlogic.run) v(xip.logic_window) v(xip.logic_deint) v(xip.logic_strobe) v(xip.logic_phi_a) v(xip.logic_phi_b) v(xip.logic_reset) v(xip.logic_az)
+wrdata wake.txt v(clk) v(pd) v(busy) v(valid) v(overflow) v(waiting) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(xip.vddd_sw) v(xip.xlogic.run) v(xip.logic_window) v(xip.logic_deint) v(xip.logic_strobe) v(xip.logic_phi_a) v(xip.logic_phi_b) v(xip.logic_reset) v(xip.logic_az)
 quit
 .endc
 .end

@@ -34,7 +34,7 @@ CONTROLS = {
     "v(xip.logic_window)": 0, "v(xip.logic_deint)": 0, "v(xip.logic_strobe)": 0, "v(xip.logic_phi_a)": 1,
     "v(xip.logic_phi_b)": 0, "v(xip.logic_reset)": 1, "v(xip.logic_az)": 1,
 }
-PINS = ["v(busy)", "v(valid)", "v(overflow)", *(f"v(code{bit})" for bit in range(8))]
+PINS = ["v(busy)", "v(valid)", "v(overflow)", "v(waiting)", *(f"v(code{bit})" for bit in range(8))]
 
 # name: (stored level, switched rail, PD release), levels as shares of VDD
 STATES = {
