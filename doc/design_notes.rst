@@ -525,3 +525,62 @@ models.
 8.4 save_image stops in batch OpenROAD
    Called straight from a script it ended with a stack trace. The picture is
    taken inside ``gui::show`` with ``QT_QPA_PLATFORM=offscreen``.
+
+
+9. Real-number model
+====================
+
+9.1 String parameters in Icarus
+   A string parameter passed to the model did not bind in Icarus 13, and a
+   case statement on a string stopped vvp with width errors. The model reads
+   its parameter file, named by ``+parameters=``, through an if chain.
+
+9.2 Measure on an expression
+   ``meas tran ... find v(cap_n)-v(cap_p)`` gave no such vector in the first
+   ``model_charge`` run, so no capacitance was printed. The plate voltage is
+   a vector of its own, measured by name.
+
+9.3 Code 1 is narrow
+   ``model_linearity`` gives a DNL of 0.49 LSB at typical and 0.66 LSB at
+   slow_cold, both at code 1, from the step in shrink between 0.1 and 0.2 ns
+   pulses (note 3.12). Not mended, so the row stands in the pending list.
+
+9.4 First model fault candidate not caught
+   A steering driver device drawn at 0.6 um made narrow pulses lose charge
+   evenly, so DNL at typical fell to 0.30 LSB while code 1 moved by 1.82 LSB.
+   The planted fault is an input device of the pulse buffer drawn 50 um wide,
+   which gives a DNL of 0.70 LSB at typical.
+
+10. Logic bench and timer
+=========================
+
+10.1 PD released while CLK is high
+   The release synchroniser's clock was CLK and not PD. Released while CLK was
+   high, that clock rose as the clear lifted, and the RTL counted 21 edges to
+   BUSY against 22 (``logic_bench``, four cases); the kit's gate models
+   resolved the race the other way. The clock now passes a latch clock gate,
+   which opens only while CLK is low. ``powerdown`` at fast_hot rose from
+   1.48 to 1.65 uA with it.
+
+10.2 Unknown check in Icarus
+   ``$isunknown`` reported known vectors as unknown from the eleventh case on
+   in Icarus 13. The bench compares an XOR reduction with X.
+
+10.3 Sampling race in the PD cases
+   PD raised 1.0 ns after an edge coincided with the bench's own sample at
+   1 ns. The PD offsets are 0.3 and 0.9 ns.
+
+10.4 Seeding the RTL registers
+   Icarus cannot cast to an enum reached through a hierarchical path, and
+   keeps no queue of class objects or unpacked structs. The phase is forced
+   from its named constants, and finished conversions are kept in one queue
+   per field. Consecutive small ``$random`` seeds gave the same first draw,
+   so the first draw is dropped.
+
+10.5 Flip-flop budget
+   The rate timer adds a two-flip-flop RATE synchroniser, a 14-bit interval
+   counter and the WAITING flip-flop, 51 flip-flops against the plan's 32.
+   The counter is held while RATE is 00, so the additions cost mostly their
+   clock pins: the logic window of ``chip`` at typical reads 15.7 uW against
+   11.0 uW before.
+

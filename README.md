@@ -62,23 +62,29 @@ The pins of the IP are listed in the table below.
 | VALID | out | high for one cycle when CODE updates |
 | OVERFLOW | out | the last conversion saturated at 255 |
 | BUSY | out | a conversion is in progress |
+| RATE[1:0] | in | conversion rate while CONVERT is high: 00 back-to-back, 01, 10 and 11 one conversion every 1024, 4096 and 16384 cycles; passes two flip-flops on the gated clock |
+| WAITING | out | the rate timer waits between conversions; low in power-down and reset |
 
 ### 2.1 Abnormal inputs
 
 The control logic gives every abnormal input a defined result, listed in the
-table below. The results follow from `rtl/pwdc_control.sv`. No bench runs them
-yet, because the self-checking logic testbench is on the pending list, except
-PD release, which `chip_wake` runs from three starting states of the logic.
+table below. The logic bench (`logic_bench`) runs each of them in Icarus,
+around a behavioural stand-in of the analog blocks, on the RTL and on the
+synthesised netlist, and `chip_wake` runs PD release with the logic as
+transistors from three starting states.
 
 | Input | Result |
 |---|---|
 | PD raised during a conversion | the conversion is abandoned without VALID; CODE, VALID, OVERFLOW and BUSY go low at once and the logic supply is switched off |
-| PD released | two CLK edges, then 20 cycles of wake-up (22 edges to BUSY in `chip_wake`); conversions start if CONVERT is high |
+| PD released | two CLK edges, then 20 cycles of wake-up (22 edges to BUSY, also where PD falls while CLK is high); conversions start if CONVERT is high |
 | RST_N low | as PD, with the supplies left on |
 | PULSE stuck high | CODE = 255 with OVERFLOW, after the full 256-cycle de-integration |
 | PULSE stuck low | CODE = 0 |
 | CONVERT falls during a conversion | the conversion completes, then the logic idles in reset with CODE held |
-| CONVERT changes near a clock edge | the synchroniser resolves it, and the change takes effect two or three edges later |
+| CONVERT changes near a clock edge | the synchroniser resolves it; BUSY rises on the third rising edge after CONVERT rises, or the fourth where it rises within 1 ns before an edge |
+| RATE changes while CONVERT is high | it takes effect two edges later; a wait under way ends at once if the new interval has passed, and 00 starts the next conversion on the third edge |
+| CONVERT falls in a timed wait | WAITING falls on the third edge and the logic idles with CODE held |
+| PD raised in a timed wait | WAITING and the other outputs go low at once |
 | CLK stops | the logic holds its state until CLK returns; there is no time-out |
 
 ## 3 Results
