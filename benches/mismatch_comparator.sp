@@ -16,7 +16,9 @@
 * The latch edges stopped 3 of 12 samples with a time step too small under a
 * 20 ns step cap, and 2 of 12 under trapezoidal integration. A 5 ns cap
 * passed all five of those, with thresholds within 0.002 LSB of the runs that
-* ended.
+* ended, and one of 30 samples still stopped 10.6 us into the slow approach.
+* The run therefore ends once the input is 1.5 mV past zero, which no sample
+* reached.
 .option reltol=1e-4
 
 .param vcm={vdd/2}
@@ -32,6 +34,7 @@
 .param t3={t2 + 0.2u}
 .param t4={t3 + (fs - approach)/slope}
 .param t5={t4 + 2*approach/creep*1u}
+.param t6={t4 + (approach + 1.5m)/creep*1u}
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
@@ -62,7 +65,7 @@ Cdec decision 0 5f
 Vt4  time_slow 0 {t4 + 120n}
 Vlsb lsb_volts 0 {lsb}
 
-.tran 2n {t5} 0 5n
+.tran 2n {t6} 0 5n
 .save v(vdda) v(decision) v(inp) v(inn) v(time_slow) v(lsb_volts)
 
 .control

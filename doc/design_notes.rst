@@ -106,10 +106,13 @@ models.
    The 3.9 um x 0.5 um latch input, with its drain precharged to VDDA, leaked
    16 pA into KN. It is now 2 um x 1 um behind 2 pF.
 
-2.11 Open: mismatch run stops at the latch strobes
+2.11 Mismatch run stopped at the latch strobes
    ``mismatch_comparator`` at typical stopped with a time step too small at
-   the latch strobes, about 59 us in, in 6 of 30 samples. reltol of 1e-4 did
-   not cure it. The spread is taken from the other 24.
+   the latch strobes, 59 us in, in 6 of 30 samples. Trapezoidal integration
+   stopped 2 of 12, and a 5 ns step cap in place of 20 ns stopped 1 of 30,
+   10.6 us into the slow approach. With the 5 ns cap and the run ending once
+   the input is 1.5 mV past zero, all 30 samples end, with thresholds from
+   -0.58 to 0.62 LSB (sigma 0.26 LSB, ``signoff sim`` with 30 samples).
 
 2.12 Latch noise above its assumed 1 mV
    ``comparator_noise`` took the StrongARM latch's input noise as 1 mV rms.

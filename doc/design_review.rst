@@ -179,9 +179,8 @@ in ``signoff/pending`` is given.
        instances. At typical over 30 samples the pair gives 0.18 LSB sigma
        and the comparator 0.24 LSB, so 3 sigma of the sum is 0.91 LSB and
        the pair stays 1 um x 0.5 um.
-     - The benches feed ``model_mismatch`` when the model lands
-       (``pwdc:spec:code_error_mismatch``). Six comparator samples stop
-       (``mismatch_comparator_stops``).
+     - Row ``code_error_mismatch`` (``model_mismatch``, 30 samples). A 5 ns
+       step cap lets every comparator sample run (design notes 2.11).
    * - V5
      - ``integrator_ac`` used ideal VCM, DUMP, sink and bias, and STEER at
        VDDA.
@@ -194,8 +193,7 @@ in ``signoff/pending`` is given.
      - Risk of a wrong code flagged VALID
      - Two flip-flops on the gated clock, cleared with the sequencer
        (32 flip-flops in all).
-     - ``chip`` and ``conversion``. The logic bench is pending
-       (``pwdc:spec:logic_bench``).
+     - ``chip`` and ``conversion``, and the logic bench (``logic_bench``).
    * - V7
      - The amplifier fault no longer applied cleanly.
      - Fault could land on the wrong line
@@ -207,9 +205,11 @@ in ``signoff/pending`` is given.
        auto-zero was left out.
      - Noise figure rests on a guess
      - The noise sampled across each pair of storage capacitors is simulated
-       and referred to the input. The latch cannot be seen by .noise (design
-       notes 6.3) and stays an assumed 1 mV rms at its input.
-     - Row ``comparator_noise``. Open: ``latch_noise``.
+       and referred to the input. The latch's pair is biased as in its
+       integration phase, its density integrated to 1/(2 T_int), and the
+       reset noise on DA and DB added (design notes 2.12, 6.3). At its
+       balance point the pair is in triode, so that point is not used.
+     - Row ``comparator_noise``.
    * - V9
      - CI ran ten workers on eight cores, with the chip run as the long pole.
      - Near the time limit
@@ -221,7 +221,7 @@ in ``signoff/pending`` is given.
      - Cosmetic
      - Plan targets are labelled as such. The abnormal-input table says it
        follows from the RTL.
-     - The logic bench will back the table (``pwdc:spec:logic_bench``).
+     - The logic bench backs the table (``logic_bench``).
    * - V11
      - Open budget lines were not on the pending list.
      - Unmet figure outside the list
@@ -250,8 +250,8 @@ in ``signoff/pending`` is given.
      - Risk
      - ``chip_wake`` starts from the operating point, all low at 0 V, and
        all high at half VDD released with CLK high.
-     - Row ``case_pd_release_wake``. The seeded reset test is pending
-       (``pwdc:spec:reset_test``).
+     - Row ``case_pd_release_wake``, and the reset test from X and from
+       seeded states (``reset_test``).
    * - W4
      - Power from windows of every phase could not be built.
      - Verification gap
