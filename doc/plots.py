@@ -1,0 +1,170 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# plots.py : datasheet plots from a sign-off run
+# ==============================================================================
+"""python3 doc/plots.py RUN_FOLDER --run "CI of commit abc1234" [--out doc]
+
+Reads the spec folder of a `signoff run` of signoff/pwdc.toml and writes the
+transfer curve, DNL, mismatch and wake-up plots of the datasheet. Each plot
+names the run in its footnote. A missing or garbled file stops the script.
+"""
+import argparse
+import pathlib
+import re
+import sys
+
+CORNERS = ["typical", "slow_cold", "fast_hot"]
+COLOURS = {"typical": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+
+
+# ------------------------------------------------------------------------------
+# Readers
+# ------------------------------------------------------------------------------
+def read_transitions(path):
+    """Code transition points and DNL from a model_linearity transitions.txt."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    if not lines or lines[0].split() != ["code", "transition_lsb", "dnl_lsb"]:
+        raise ValueError(f"{path}: no transition table")
+    codes, points, dnl = [], [], []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != 3:
+            raise ValueError(f"{path}:{number}: {len(words)} values for 3 columns")
+        codes.append(int(words[0]))
+        points.append(float(words[1]))
+        dnl.append(float(words[2]))
+    if len(codes) < 255:
+        raise ValueError(f"{path}: {len(codes)} transitions, 255 expected")
+    return codes, points, dnl
+
+
+def read_figure(path, name):
+    """The value of `name = value` in a log; a missing figure is an error."""
+    match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", pathlib.Path(path).read_text(), re.M)
+    if not match:
+        raise ValueError(f"{path}: no {name}")
+    return float(match.group(1))
+
+
+def read_waveform(path):
+    """Time and value columns of a wrdata file with a header line."""
+    times, values = [], []
+    for number, line in enumerate(pathlib.Path(path).read_text().splitlines()[1:], 2):
+        words = line.split()
+        if len(words) < 2:
+            raise ValueError(f"{path}:{number}: no value")
+        times.append(float(words[0]))
+        values.append(float(words[1]))
+    if len(times) < 2:
+        raise ValueError(f"{path}: no waveform")
+    return times, values
+
+
+# ------------------------------------------------------------------------------
+# Plots
+# ------------------------------------------------------------------------------
+def footnote(figure, run):
+    figure.text(0.99, 0.01, run, ha="right", va="bottom", fontsize=7, color="0.4")
+
+
+def transfer(spec, run, out, pyplot):
+    figure, axis = pyplot.subplots(figsize=(5.5, 3.6), dpi=110)
+    for corner in CORNERS:
+        codes, points, _ = read_transitions(spec / "model_linearity" / corner / "transitions.txt")
+        duty = [0.0] + [point / 256 for point in points] + [1.0]
+        steps = [0] + codes + [codes[-1]]
+        axis.step([100 * value for value in duty], steps, where="post", color=COLOURS[corner],
+                  linewidth=0.8, label=f"model, {corner}")
+        for folder in sorted((spec / "conversion").glob(f"{corner}_duty_*")):
+            fraction = float(folder.name.split("_duty_")[1])
+            axis.plot(100 * fraction, read_figure(folder / "run.log", "code"), "o", color=COLOURS[corner],
+                      markersize=4)
+    axis.set_xlabel("duty P (%)")
+    axis.set_ylabel("code")
+    axis.set_xlim(0, 100)
+    axis.set_ylim(0, 256)
+    axis.grid(linewidth=0.3)
+    axis.legend(fontsize=7, title="lines: model, dots: transistors", title_fontsize=7)
+    footnote(figure, run)
+    figure.tight_layout()
+    figure.savefig(out / "transfer.png")
+
+
+def dnl(spec, run, out, pyplot):
+    figure, axis = pyplot.subplots(figsize=(5.5, 3.0), dpi=110)
+    for corner in CORNERS:
+        codes, _, values = read_transitions(spec / "model_linearity" / corner / "transitions.txt")
+        axis.plot(codes, values, color=COLOURS[corner], linewidth=0.7, label=corner)
+    axis.axhline(0.5, color="0.3", linewidth=0.6, linestyle="--")
+    axis.axhline(-0.5, color="0.3", linewidth=0.6, linestyle="--")
+    axis.set_xlabel("code")
+    axis.set_ylabel("DNL (LSB)")
+    axis.set_xlim(0, 256)
+    axis.grid(linewidth=0.3)
+    axis.legend(fontsize=7)
+    footnote(figure, run)
+    figure.tight_layout()
+    figure.savefig(out / "dnl.png")
+
+
+def mismatch(spec, run, out, pyplot):
+    folders = sorted((spec / "model_mismatch").glob("typical_sample_*"))
+    if not folders:
+        raise ValueError(f"{spec / 'model_mismatch'}: no samples")
+    thresholds = [read_figure(folder / "command.log", "threshold_lsb") for folder in folders]
+    pulses = [read_figure(folder / "command.log", "pulse_error_50_lsb") for folder in folders]
+    errors = [read_figure(folder / "command.log", "code_error_lsb") for folder in folders]
+    figure, axes = pyplot.subplots(1, 3, figsize=(7.5, 2.6), dpi=110)
+    for axis, values, label in zip(axes, [thresholds, pulses, errors],
+                                   ["comparator threshold (LSB)", "pulse error at 50 % (LSB)",
+                                    "worst code error (LSB)"]):
+        axis.hist(values, bins=10, color="tab:blue", edgecolor="white")
+        axis.set_xlabel(label, fontsize=8)
+        axis.tick_params(labelsize=7)
+    axes[0].set_ylabel(f"samples of {len(folders)}", fontsize=8)
+    footnote(figure, run)
+    figure.tight_layout()
+    figure.savefig(out / "mismatch.png")
+
+
+def wakeup(spec, run, out, pyplot):
+    figure, axis = pyplot.subplots(figsize=(5.5, 3.0), dpi=110)
+    for corner in CORNERS:
+        times, values = read_waveform(spec / "wakeup" / corner / "integrator_out.txt")
+        axis.plot([1e6 * time for time in times], values, color=COLOURS[corner], linewidth=0.8, label=corner)
+    axis.axvline(1.0, color="0.3", linewidth=0.6, linestyle="--")
+    axis.set_xlabel("time (us), PD released at 1 us")
+    axis.set_ylabel("integrator output (V)")
+    axis.grid(linewidth=0.3)
+    axis.legend(fontsize=7)
+    footnote(figure, run)
+    figure.tight_layout()
+    figure.savefig(out / "wakeup.png")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("folder", type=pathlib.Path)
+    parser.add_argument("--run", required=True)
+    parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("doc"))
+    arguments = parser.parse_args(argv)
+    spec = arguments.folder / "spec"
+    if not spec.is_dir():
+        print(f"Error: {spec} is not a sign-off spec folder")
+        return 1
+
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    try:
+        for plot in (transfer, dnl, mismatch, wakeup):
+            plot(spec, arguments.run, arguments.out, pyplot)
+    except (OSError, ValueError) as error:
+        print(f"Error: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

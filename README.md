@@ -16,6 +16,10 @@ across the orientation switches enter the code. Its two preamplifier stages
 each store their offset on the coupling capacitors of the next stage. The
 integrator core (amplifier, steering pair, switches and the 32 x 1 pF array
 under its shield) is drawn, and every bench simulates its extracted netlist.
+A real-number SystemVerilog model runs the same control logic with its
+current ratio, comparator residual, delay and leakage taken from block runs at
+each corner, and gives the DNL over all codes and the spread under mismatch.
+The logic goes through the kit's stock OpenROAD flow.
 
 ## 1 Block diagram
 
@@ -38,10 +42,11 @@ The analog blocks and the control logic are connected as shown below.
                                                        |   comparator    | DECISION
                                                        +-----------------+-----+
                                                                                v
-   CLK, PD, RST_N, CONVERT  +--------------------------------------------------------+
-  ------------------------->| pwdc_control: synchroniser (always-on), sequencer and   |
-                            | counter (switched supply), output isolation            |--> CODE, VALID,
-                            +--------------------------------------------------------+    OVERFLOW, BUSY
+   CLK, PD, RST_N,          +--------------------------------------------------------+
+   CONVERT, RATE[1:0]       | pwdc_control: synchroniser (always-on), sequencer,     |
+  ------------------------->| counter and rate timer (switched supply), isolation    |--> CODE, VALID,
+                            +--------------------------------------------------------+    OVERFLOW, BUSY,
+                                                                                          WAITING
 ```
 
 ## 2 Pins
@@ -91,13 +96,14 @@ transistors from three starting states.
 
 ### 3.1 Sign-off rows
 
-Every figure in the table below comes from one run of `.ci/run` in a clean
-clone of commit 432e91f with an empty HOME, which runs `signoff run` on both
-configurations in `signoff/`. The integrator core is extracted from its layout
-(capacitance only) and every other block is on the schematic with estimated
-wire loads. The corners are typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V,
--40 C, MIM -10 %) and fast_hot (ff, 1.32 V, 125 C, MIM +10 %). No figure comes
-from the real-number model, which is not built yet.
+Every figure in the tables of sections 3.1 to 3.4 comes from one run of
+`.ci/run` in a clean clone of commit f0bb138 with an empty HOME, which runs
+`signoff run` on both configurations in `signoff/`. The integrator core is
+extracted from its layout (capacitance only) and every other block is on the
+schematic with estimated wire loads. The corners are typical (tt, 1.20 V,
+27 C), slow_cold (ss, 1.08 V, -40 C, MIM -10 %) and fast_hot (ff, 1.32 V,
+125 C, MIM +10 %). The model's rows take their parameters from block runs on
+the same netlists at the same corner.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -105,18 +111,30 @@ from the real-number model, which is not built yet.
 | code_error at 50 % (LSB) | at most 2 | 0 | 1 | 0 | conversion |
 | code_error at 93.75 % (LSB) | at most 2 | 0 | 1 | 0 | conversion |
 | function_typical at 6.25 % (LSB) | at most 2 | 0 | | | chip |
-| power (uW) | at most 200 | 76.7 | | | chip |
+| power (uW) | at most 200 | 81.8 | | | chip |
 | wakeup (us) | at most 2 | 0.87 | 0.66 | 0.74 | wakeup |
-| powerdown_current (uA) | at most 2 | 0.07 | 0.04 | 1.46 | powerdown |
+| powerdown_current (uA) | at most 2 | 0.13 | 0.08 | 1.65 | powerdown |
 | integrator_pm_reset (deg) | at least 55 | 89.9 | 90.8 | 85.4 | integrator_ac |
 | integrator_pm_integrate (deg) | at least 55 | 79.3 | 70.9 | 81.4 | integrator_ac |
 | loops_pm (deg) | at least 55 | 62.8 | 61.7 | 65.7 | loops_ac |
-| comparator_noise at 125 C (mV rms, estimate from .noise) | at most 0.5 | 0.35 | 0.33 | 0.40 | comparator_noise |
+| comparator_noise at 125 C (mV rms, estimate from .noise) | at most 0.5 | 0.36 | 0.33 | 0.43 | comparator_noise |
+| model_agreement, model against transistors at 50 % (LSB) | at most 1 | 0 | 1 | 0 | model_agreement |
+| code_error_mismatch, 30 samples at typical (LSB) | at most 2 | 1 | | | model_mismatch |
+| dnl (LSB, model) | at most 0.5 | 0.49 | 0.66, unmet | 0.14 | model_linearity |
+| logic_bench (failures) | 0 | 0 | | | logic_bench |
+| reset_test (unknown outputs) | 0 | 0 | | | reset_test |
+| route_violations | 0 | 0 | | | flow |
+| setup_slack_slow, hold_slack_slow (ns) | at least 0 | 9.43, 0.38 | | | flow |
+| setup_slack_fast, hold_slack_fast (ns) | at least 0 | 9.77, 0.13 | | | flow |
 
 The stretch row (code error within 1 LSB) is met wherever the code error is 0
-or 1. The rows of the model (model_agreement, code_error_mismatch, dnl) and of
-the logic sign-off (logic_bench, reset_test and the flow's rows) have no bench
-yet and stand in `signoff/pending`.
+or 1. The power is 65.7 uW of analog and driver supplies over the conversion
+and 16.1 uW of logic from its transistor window. The DNL misses at slow_cold
+at code 1 (section 3.4) and stands in `signoff/pending`. The flow's rows come
+from one ORFS run that times the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) corners with 5 % early and late derates; the setup figures are set by
+the 10 ns bound on the asynchronous inputs PD, RST_N and CONVERT, and the
+worst clocked setup slack is 28.3 ns at the slow corner.
 
 ### 3.2 Conversion error with fractional resolution
 
@@ -133,13 +151,16 @@ run, as plates / comparator.
 | 50 % | 0.16 / 0.17 | 0.50 / 0.50 | -0.25 / -0.26 |
 | 93.75 % | 0.30 / 0.31 | 0.77 / 0.77 | -0.04 / -0.08 |
 
-The error grows with duty at every corner, about 0.5 LSB from 6.25 % to
-93.75 % at slow_cold and at fast_hot, which points to a small difference between the charge
-of the pulsed integration and the continuous de-integration. Its cause has
-not been traced. It exceeds the 0.45 LSB deterministic budget at slow_cold
-and fast_hot, so the stretch row fails there, and the item stands in
-`signoff/pending` (`error_budget`). The plate and comparator figures agree
-within 0.05 LSB, so the comparator adds little beyond the integrator.
+The error exceeds the 0.45 LSB deterministic budget at slow_cold and fast_hot,
+so the stretch row fails there, and the item stands in `signoff/pending`
+(`error_budget`). At fast_hot the three points fit -0.62 (1 - P) LSB, a
+current of about 1.1 nA into the summing node against the sink: the PMOS
+halves of the switches on S and the plates leak about 36 pA per 0.5 um from
+their wells, and the 6 um half of the plate short alone about 0.44 nA. A core
+with NMOS alone on S cut the leakage twelvefold and read 16 with -0.14 LSB at
+fast_hot and 6.25 %, but broke the comparator's wake-up at slow_cold, so it
+was taken back (design notes 2.13, 4.17, 4.18). At typical and slow_cold the
+growth follows the pulse path's shrink spread (row pulse_shrink_spread).
 
 ### 3.3 Project rows
 
@@ -151,22 +172,45 @@ the same CI run.
 |---|---|---|---|---|---|
 | case_plate_sensing, code error at 93.75 % (LSB) | at most 2 | 0 | 1 | 0 | conversion |
 | case_pd_release_wake (edges to BUSY, three starting states) | exactly 22 | 22, 22, 22 | | | chip_wake |
-| case_wake_reset_hold (V) | at most 0.12 | 0.0005 | | | chip_wake |
-| case_wake_rail_dip (mV) | at most 50 | 34.0 | | | chip_wake |
+| case_wake_reset_hold (V) | at most 0.12 | 0.0004 | | | chip_wake |
+| case_wake_rail_dip (mV) | at most 50 | 41.2 | | | chip_wake |
 | comparator_residual (mV) | within 0.14 | 0.010 | 0.003 | 0.109 | comparator_hold |
 | comparator_delay (ns) | at most 5 | 3.42 | 4.51 | 2.27 | comparator_hold |
 | pulse_shrink_spread (ps) | at most 30 | 98.7 | 402.9 | 43.5 | pulse_charge |
 | core_reset_settle (us) | at most 0.4 | 0.13 | 0.25 | 0.12 | core_reset |
 | core_area (um2) | at most 100000 | 85901 | | | integrator_core layout |
 
-VCM stays within the plan's target of 20 mV of VDDA/2 (a design target, not a
+The rail dip rose from 34 to 41 mV with the rate timer's 19 flip-flops on the
+switched rail. VCM stays within the plan's target of 20 mV of VDDA/2 (a design target, not a
 limit of the specification): 1.9, 4.1 and 1.6 mV (`wakeup`).
 
-### 3.4 Schematic against extracted core
+### 3.4 Model
+
+The real-number model (`model/pwdc_model.sv`) runs the same control RTL as
+the transistors. A steered pulse of width w after a gap g adds
+I (w - s(w, g)) to the charge on C, where the shrink s is read from block runs
+of the steering driver, sink and pair at widths and gaps from 0.1 to 25 ns at
+the same corner. Leakage into S acts with the orientation's sign, the
+de-integration removes (I + I_leak) per unit time, and at strobe j the
+comparator reads the charge at t_j less its delay against C times its
+threshold, both from `comparator_hold`. Each model bench characterises what it
+needs itself. The table below gives the figures of the CI run.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| model code at 50 % / transistor code | 128 / 128 | 128 / 129 | 128 / 128 |
+| DNL, worst (LSB), at code | 0.49, 1 | 0.66, 1 | 0.14, 1 |
+| CPU of model_agreement (s) | 1786 | 1799 | 1816 |
+
+Over 30 mismatch samples at typical the worst code error over 6.25, 50 and
+93.75 % was 0 in 20 samples and 1 in 10.
+
+### 3.5 Schematic against extracted core
 
 The core's schematic has no wire loads since it was drawn. The schematic
 figures below come from `signoff sim --schematic` runs of commit 432e91f at
-the three corners, the extracted ones from the CI run.
+the three corners, whose netlists this commit keeps, and the extracted ones
+from the CI run of f0bb138.
 
 | Figure | Netlist | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -184,7 +228,7 @@ puts 598 fF from CAP_P to ground (design notes 7.7). The extraction gives
 
 ![Integrator core layout](doc/integrator_core_layout.png)
 
-### 3.5 Runs outside CI
+### 3.6 Runs outside CI
 
 These runs were made once, at the corners named, and are not repeated by CI.
 
@@ -192,10 +236,13 @@ These runs were made once, at the corners named, and are not repeated by CI.
 |---|---|
 | `make chip`, typical, logic as transistors | stopped with a time step too small at 30.30 us, at the strobe edge before VALID, after about 7,100 s of CPU (235 s per simulated us); no code or power |
 | first 2 us of `chip.sp` at default tolerances | 469 s of CPU |
-| `make end-codes`, slow_cold, 0.1 ns edges, schematic core (commit 794eb96) | code 1 reads 1, code 2 reads 3, code 255 reads 255 (`doc/end_codes.txt`); code 254 was started and stopped before it ended, so it is not recorded |
+| `make end-codes`, slow_cold, 0.1 ns edges, extracted core (commit e083fa6, before the rate timer, with the analog netlists of f0bb138) | code 1 reads 1, code 2 reads 3, code 254 reads 254, code 255 reads 255 with a plate error of 1.79 LSB (`doc/end_codes.txt`) |
+| `make end-codes` with switches onto S as NMOS alone (design notes 4.18, not kept) | every code read 0: the comparator's replica level VB collapsed at PD release |
 | `make crossed`, schematic core, netlists as in commit 432e91f (comparator_noise and loops_ac run again once their benches followed the rebuilt comparator) | every row met at slow_hot, fast_cold_low, slow_fast_passives and fast_slow_passives (table below) |
 | `mismatch_pulse`, typical, 30 samples, schematic core (commit 794eb96) | error over 512 pulses, sigma 0.17, 0.18 and 0.17 LSB at 6.25, 50 and 93.75 % |
-| `mismatch_comparator`, typical, 30 samples (commit 794eb96) | threshold after auto-zero and 52 us, sigma 0.24 LSB from 24 samples; 6 stopped with a time step too small |
+| `mismatch_comparator`, typical, 30 samples, deck of f0bb138 | threshold after auto-zero and 52 us from -0.58 to 0.62 LSB, sigma 0.26 LSB, every sample ended |
+| latch noise cross-check, typical, 200 strobes with trrandom sources (seeds 1 and 2) | S-curve sigma 1.29 mV at the latch inputs against 1.30 mV from `comparator_noise` (design notes 2.12) |
+| leakage into S, extracted core held in orientation A at fast_hot | 0.65 nA (design notes 4.18) |
 
 The crossed corners combine the specification's ranges in ways the locked
 corners do not: slow_hot (ss, 1.08 V, 125 C, res wcs, MIM bcs), fast_cold_low
@@ -210,18 +257,25 @@ The table below gives their figures. No block stopped working there.
 | integrator_pm_reset (deg) | 93.7 | 98.0 | 98.8 | 93.1 |
 | integrator_pm_integrate (deg) | 93.4 | 100.2 | 97.3 | 98.3 |
 | loops_pm (deg) | 63.5 | 63.4 | 64.8 | 61.3 |
-| comparator_noise (mV rms) | 0.33 | 0.24 | 0.24 | 0.31 |
+| comparator_noise (mV rms), latch simulated | 0.33 | 0.24 | 0.23 | 0.32 |
 
-### 3.6 CI time
+### 3.7 CI time
 
-The CI run above took 4,874 s (81 minutes) of wall time on eight cores with
+The CI run above took 5,585 s (93 minutes) of wall time on eight cores with
 eight workers, exit 0, with `SIGNOFF PASS` for integrator_core and
-`SIGNOFF OPEN` for pwdc. One more conversion ran beside it on the same machine
-for most of that time. The sign-off does not start the longest runs first:
-`chip_wake` (three starting states in series, 725, 671 and 762 s of CPU)
-started about 35 minutes in and ended last, and the conversion at 93.75 % at
-fast_hot started about 20 minutes in. `chip` took 577 s for the logic window
-and 1,454 s for the conversion.
+`SIGNOFF OPEN` for pwdc (the DNL at slow_cold, the pulse shrink spread and the
+model fault that the DNL row cannot yet show caught). Nothing else ran on the
+machine. The spec check of pwdc took 4,799 s and its three faults 722 s. The
+nine conversions started first. The longest runs are the conversions (up to
+about 40 minutes each), `model_agreement` (1,786 to 1,816 s of CPU each, most
+of it its own transistor conversion at 50 %), `chip` (1,286 s for the
+conversion and 814 s for the logic window) and the three `chip_wake` states,
+now run in parallel (924 to 977 s each). CI stays inside its 120 minutes, but
+with less room than before. A larger step cap on the conversions does not
+help: a run at typical and 6.25 % with a 5 ns cap had used 951 s of CPU
+without ending, against 1,063 s for the whole conversion with 2 ns (design
+notes 6.4), because the pulse and clock edges set the time points. It was
+stopped there.
 
 ## 4 Getting started
 
@@ -251,6 +305,8 @@ These runs are kept out of CI, and their results are recorded in section 3.
 | `make chip` | one whole conversion at typical with the logic as transistors |
 | `make chip-wake` | the three wake-up runs of `chip_wake`, outside the sign-off |
 | `make -j2 end-codes` | codes 1, 2, 254 and 255 at slow_cold with 0.1 ns edges, into `doc/end_codes.txt` |
+| `make flow` | the stock ORFS flow of the logic into `build/flow`, timed at the slow and fast corners |
+| `make flow-image` | the routed logic's view, `doc/logic_routed.png`, from that run |
 | `make crossed` | the short benches at the crossed corners of `runs/crossed.toml` |
 
 The layout view is made from the GDS by
@@ -265,11 +321,13 @@ The sources are arranged as follows.
 | `spice/` | one hand-written subcircuit a block, `pwdc_core.sp` and `pwdc.sp` at top level |
 | `design/` | gm/ID tables (`gmid.py`) and one sizing script a block |
 | `layout/` | gdstk script of the integrator core, its kit PCells and the layout view |
+| `model/` | real-number model of the analog part and its testbench |
+| `flow/` | ORFS configuration, constraints and the flow script of the logic |
 | `rtl/` | `pwdc_control.sv`, the synthesisable control logic |
 | `synth/` | Yosys script; `tools/netlist_spice.py` turns its netlist into SPICE |
 | `benches/` | ngspice testbenches and the measurement includes |
-| `tools/` | settling reader and the chip and chip_wake runners |
+| `tools/` | settling reader, the chip and chip_wake runners, the model's benches, the logic bench and reset test runners, and the flow's report reader |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `runs/` | configuration of the crossed-corner runs |
-| `tests/` | pytest tests, planted faults and test inputs |
+| `tests/` | pytest tests, the logic testbenches (`tests/logic/`), planted faults and test inputs |
 | `doc/` | design review, design notes, end-code record and the layout view |
