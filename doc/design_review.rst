@@ -170,8 +170,9 @@ in ``signoff/pending`` is given.
      - Missing charge at both ends of the range
      - The conversion bench takes an edge time and keeps the width at half
        swing exact. The driver is unchanged (design notes 3.12).
-     - ``make end-codes`` (``end_code_runs``, code 2 reads 3), row
-       ``pulse_shrink_spread`` (pending).
+     - ``make end-codes`` on the extracted core: codes 1, 2, 254 and 255
+       read 1, 3, 254 and 255. Row ``pulse_shrink_spread`` and the DNL row
+       of the model, both pending.
    * - V4
      - Steering-pair mismatch of 0.35 LSB at 1 sigma, no block mismatch run.
      - Risk to ``code_error_mismatch``
