@@ -132,7 +132,8 @@ or 1. The power is 65.7 uW of analog and driver supplies over the conversion
 and 16.1 uW of logic from its transistor window. The logic's budget of 32
 flip-flops in the plan is revised to 51: the rate timer adds a two-stage RATE
 synchroniser, a 14-bit interval counter and the WAITING flip-flop, held while
-RATE is 00, and the logic window rose from 11.0 to 16.1 uW with them. The DNL misses at slow_cold
+RATE is 00. The logic window rose from 11.0 uW (CI of 432e91f) to 16.1 uW with
+them and the latch gate of the release synchroniser. The DNL misses at slow_cold
 at code 1 (section 3.4) and stands in `signoff/pending`. The flow's rows come
 from one ORFS run that times the slow (1.08 V, 125 C) and fast (1.32 V,
 -40 C) corners with 5 % early and late derates; the setup figures are set by
