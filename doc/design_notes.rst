@@ -461,6 +461,13 @@ models.
    comparator error -0.139 and -0.142 LSB. The 2 ns cap took 1,063 s of CPU
    against 1,361 s and is now the bench's default.
 
+6.5 chip_wake state named by a string
+   Splitting ``chip_wake`` into one run a starting state with a string
+   parameter (``state = "low"``) stopped ngspice at its first line, because
+   signoff writes each row parameter into the deck header as a .param and
+   ``{low}`` is no parameter. The states are numbered 0, 1 and 2, and
+   ``tools/chip_wake.py`` refuses any other value of ``SIGNOFF_STATE``.
+
 7. Layout of the integrator core
 ================================
 

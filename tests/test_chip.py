@@ -124,7 +124,7 @@ def test_wake_table_reading(tmp_path):
 
 
 def test_unknown_signoff_state_fails(monkeypatch, tmp_path, capsys):
-    for number in ["3", "low"]:
+    for number in ["3", "-1", "1.5", "low"]:
         monkeypatch.setenv("SIGNOFF_STATE", number)
         assert chip_wake.main([str(tmp_path)]) == 1
         assert f"no starting state {number}" in capsys.readouterr().out

@@ -161,11 +161,12 @@ def main(argv=None):
 
     # The deck header carries the state as a .param, so signoff numbers it.
     if number is not None:
-        try:
-            arguments.state = [list(STATES)[int(float(number))]]
-        except (ValueError, IndexError):
+        names = {f"{index}": name for index, name in enumerate(STATES)}
+        names.update({f"{index}.0": name for index, name in enumerate(STATES)})
+        if number.strip() not in names:
             print(f"Error: no starting state {number}")
             return 1
+        arguments.state = [names[number.strip()]]
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     folder = pathlib.Path(arguments.folder).resolve()
     failed = False
