@@ -9,7 +9,9 @@
 * source edges through 1 kOhm. Four pulses settle the rails and the next four
 * are integrated. The shrink is the width less the charge over the continuous
 * current. Widths of 0.1 to 5 ns run with long gaps, gaps of 0.1 to 5 ns with
-* long pulses, and the 25 ns pulse gives the shrink far from both.
+* long pulses, and the 25 ns pulse gives the shrink far from both. Below
+* 0.3 ns the points are 25 to 50 ps apart, because the charge of a runt pulse
+* steps within one LSB of width (0.195 ns) and the model interpolates linearly.
 *
 * The leakage run holds PULSE low, so the copy's S device is off as in the
 * gaps of the window, and its drain current is read against the continuous
@@ -103,7 +105,7 @@ echo "leakage = $&leakage"
 
 * Widths with 45 ns gaps or more. The source's width is 0.1 ns short of the
 * width at half swing, and the shortest pulse gets 1 fs.
-foreach width 0.1n 0.15n 0.2n 0.3n 0.5n 1n 5n 25n
+foreach width 0.1n 0.125n 0.15n 0.175n 0.2n 0.25n 0.3n 0.5n 1n 5n 25n
   let high = $width - 0.1n
   if high < 1f
     let high = 1f
@@ -120,7 +122,7 @@ foreach width 0.1n 0.15n 0.2n 0.3n 0.5n 1n 5n 25n
 end
 
 * Gaps with 45 ns pulses or more
-foreach gap 0.1n 0.15n 0.2n 0.3n 0.5n 1n 5n
+foreach gap 0.1n 0.125n 0.15n 0.175n 0.2n 0.25n 0.3n 0.5n 1n 5n
   let high = 50n - $gap - 0.1n
   alter @vpul[pulse] = [ 0 $supply 20n 0.1n 0.1n $&high 50n ]
   tran 0.05n 0.41u 0 0.5n

@@ -214,6 +214,47 @@ models.
    so the first ``pulse_charge`` runs printed a wrong spread. Each value now
    enters the vector on its own.
 
+3.14 Open: code 1 narrowed by the runt onset and the pair's switching charge
+   The model's DNL at code 1 is set by two figures of the pulse path. A pulse
+   below a threshold width delivers nothing, and a wider one delivers its
+   width plus a gain of the steering pair. Code 1 keeps at least half an LSB
+   only while the threshold plus the gain stays under one LSB of width
+   (0.195 ns). At slow_cold the threshold is 0.175 ns and the gain 0.08 to
+   0.13 ns, so code 1 is 0.2 to 0.35 LSB wide.
+
+   The gain comes from the pair, not from the driver's timing. In
+   ``pulse_charge`` at slow_cold with a 1 ns pulse, each edge moves about
+   0.55 fC through the S device's gate and channel (1.25 ns of the steering
+   current), and the net gain of 0.1 ns is a 7 % imbalance between the two
+   edges. The tail node settles with a time constant near 0.3 ns, because the
+   pair runs in weak inversion at 0.45 uA, so pulses of 0.2 to 1 ns carry
+   more gain than long ones.
+
+   Three driver changes were simulated at slow_cold (widths 0.1 to 25 ns):
+
+   - Gates ahead of plain output inverters on VHI, with the complement
+     through a pass gate, with and without cross-coupled keepers. The pass
+     gate's output took 150 ps to fall, STEER reached 0.15 V for a 0.15 ns
+     pulse, and the shrink read +149 ps at 0.15 ns and -112 ps at 0.3 ns.
+   - An AOI21 straight from PULSE for STEER and an inverter with an OAI21 for
+     STEER_B, each into a plain output inverter. Every stage took 80 to
+     100 ps, 0.2 ns pulses were lost (+162 ps), and STEER_B lagged STEER by
+     80 ps, so the pair underlapped at the end of each pulse. A stronger
+     output pull-down cut the long-pulse gain to 18 ps but lost 0.2 ns pulses
+     as well.
+   - The present driver with its pull-downs doubled on one or both outputs,
+     or the STEER pull-up halved. The long-pulse shrink moved between -74
+     and -104 ps and the threshold stayed near 0.175 ns.
+
+   Width points 25 ps apart in ``model_charge`` showed that the charge steps
+   from nothing at 0.17 ns to the full width plus gain at 0.2 ns at
+   slow_cold, steeper than the 50 ps grid let the model see (0.125 to
+   0.25 ns at typical gave the same picture). The grid is now 25 to 50 ps
+   below 0.3 ns, so the model shows this step. Closing the row needs less
+   switching charge in the pair, for example a drive swing near 0.5 V in
+   place of 0.84 V, or a smaller pair with its matching recovered elsewhere.
+   Both change the drawn core, and the row stays open with its figure.
+
 
 4. Integrator core and top level
 ================================
