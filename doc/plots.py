@@ -5,10 +5,12 @@
 """python3 doc/plots.py RUN_FOLDER --run "CI of commit abc1234" [--out doc]
 
 Reads the spec folder of a `signoff run` of signoff/pwdc.toml and writes the
-transfer curve, DNL, mismatch and wake-up plots of the datasheet. Each plot
+transfer curve, DNL, mismatch, wake-up and power-down plots of the datasheet. Each plot
 names the run in its footnote. A missing or garbled file stops the script.
 """
 import argparse
+import bisect
+import math
 import pathlib
 import re
 import sys
@@ -58,6 +60,64 @@ def read_waveform(path):
     if len(times) < 2:
         raise ValueError(f"{path}: no waveform")
     return times, values
+
+
+def read_columns(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    if not lines or lines[0].split() != ["time"] + names:
+        raise ValueError(f"{path}: the header is not time {' '.join(names)}")
+    columns = [[] for _ in range(len(names) + 1)]
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(columns):
+            raise ValueError(f"{path}:{number}: {len(words)} values for {len(columns)} columns")
+        for column, word in zip(columns, words):
+            column.append(float(word))
+        if len(columns[0]) > 1 and columns[0][-1] <= columns[0][-2]:
+            raise ValueError(f"{path}:{number}: time does not advance")
+    if len(columns[0]) < 2:
+        raise ValueError(f"{path}: no waveform")
+    return columns
+
+
+def window_averages(times, values, width, origin):
+    """Averages over windows of `width` placed on `origin`, by the trapezoid rule."""
+    cumulative = [0.0]
+    for index in range(1, len(times)):
+        cumulative.append(cumulative[-1] + (times[index] - times[index - 1]) * (values[index] + values[index - 1]) / 2)
+
+    def integral(time):
+        index = bisect.bisect_right(times, time)
+        if index == len(times):
+            return cumulative[-1]
+        left = times[index - 1]
+        return cumulative[index - 1] + (time - left) * (values[index - 1] + interpolate(times, values, index, time)) / 2
+
+    start = origin - math.floor((origin - times[0]) / width) * width
+    starts, averages = [], []
+    while start + width <= times[-1]:
+        starts.append(start)
+        averages.append((integral(start + width) - integral(start)) / width)
+        start += width
+    if not starts:
+        raise ValueError(f"the waveform is shorter than one window of {width:g} s")
+    return starts, averages
+
+
+def interpolate(times, values, index, time):
+    """Value at `time`, which lies between samples index - 1 and index."""
+    span = times[index] - times[index - 1]
+    return values[index - 1] + (values[index] - values[index - 1]) * (time - times[index - 1]) / span
+
+
+def last_rise(times, values, level):
+    """Time of the last upward crossing of `level`; none is an error."""
+    for index in range(len(times) - 1, 0, -1):
+        if values[index - 1] < level <= values[index]:
+            fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
+            return times[index - 1] + fraction * (times[index] - times[index - 1])
+    raise ValueError(f"no rise through {level:g}")
 
 
 # ------------------------------------------------------------------------------
@@ -142,6 +202,36 @@ def wakeup(spec, run, out, pyplot):
     figure.savefig(out / "wakeup.png")
 
 
+def powerdown(spec, run, out, pyplot):
+    figure, (current_axis, output_axis) = pyplot.subplots(2, 1, figsize=(5.5, 4.4), dpi=110, sharex=True)
+    for corner in CORNERS:
+        path = spec / "powerdown_entry" / corner / "powerdown_entry.txt"
+        times, current, pd, output = read_columns(path, ["idda_ua", "pd_v", "out_v"])
+        try:
+            t_pd = last_rise(times, pd, max(pd) / 2)
+        except ValueError as error:
+            raise ValueError(f"{path}: {error}") from None
+        # Every pulse edge draws a spike, so the current is shown averaged over one pulse period.
+        starts, averages = window_averages(times, current, 50e-9, t_pd)
+        current_axis.step([1e6 * (start - t_pd) for start in starts], averages, where="post",
+                          color=COLOURS[corner], linewidth=0.8, label=corner)
+        output_axis.plot([1e6 * (time - t_pd) for time in times], output, color=COLOURS[corner], linewidth=0.8,
+                         label=corner)
+    for axis in (current_axis, output_axis):
+        axis.axvline(0.0, color="0.3", linewidth=0.6, linestyle="--")
+        axis.grid(linewidth=0.3)
+        axis.set_xlim(-2, 2)
+    current_axis.axhline(2.0, color="0.3", linewidth=0.6, linestyle=":")
+    current_axis.set_yscale("log")
+    current_axis.set_ylabel("VDDA current (uA),\n50 ns average", fontsize=8)
+    current_axis.legend(fontsize=7)
+    output_axis.set_ylabel("integrator output (V)", fontsize=8)
+    output_axis.set_xlabel("time from PD asserted in Integrate (us)")
+    footnote(figure, run)
+    figure.tight_layout()
+    figure.savefig(out / "powerdown.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("folder", type=pathlib.Path)
@@ -158,7 +248,7 @@ def main(argv=None):
     from matplotlib import pyplot
 
     try:
-        for plot in (transfer, dnl, mismatch, wakeup):
+        for plot in (transfer, dnl, mismatch, wakeup, powerdown):
             plot(spec, arguments.run, arguments.out, pyplot)
     except (OSError, ValueError) as error:
         print(f"Error: {error}")

@@ -43,3 +43,62 @@ def test_figure_reads_its_own_name(tmp_path):
 
 def test_missing_run_folder_fails(tmp_path):
     assert plots.main([str(tmp_path), "--run", "none"]) == 1
+
+
+def test_powerdown_columns_known_answer():
+    times, current, pd, output = plots.read_columns(CASES / "plots_powerdown_entry.txt", ["idda_ua", "pd_v", "out_v"])
+    t_pd = plots.last_rise(times, pd, max(pd) / 2)
+    assert t_pd == pytest.approx(1.0e-6, abs=1e-12)
+    starts, averages = plots.window_averages(times, current, 50e-9, t_pd)
+    before = [average for start, average in zip(starts, averages) if start + 50e-9 <= t_pd + 1e-15]
+    after = [average for start, average in zip(starts, averages) if start >= t_pd - 1e-15]
+    assert len(before) == 20 and len(after) == 10
+    assert before == pytest.approx([100.0] * 20, abs=0.01)
+    assert after == pytest.approx([1.0] * 10, abs=0.01)
+    assert output[0] == pytest.approx(0.6) and output[-1] == pytest.approx(0.5)
+
+
+def test_window_averages_take_the_shape_into_account():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert plots.window_averages(times, [0.0, 2.0, 0.0, 2.0, 0.0], 2.0, 0.0)[1] == pytest.approx([1.0, 1.0])
+    assert plots.window_averages(times, [0.0, 0.0, 4.0, 4.0, 4.0], 2.0, 1.0) == ([1.0], pytest.approx([3.0]))
+    with pytest.raises(ValueError):
+        plots.window_averages(times, [0.0] * 5, 5.0, 0.0)
+
+
+def test_last_rise_takes_the_later_one():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert plots.last_rise(times, [0.0, 1.0, 0.0, 0.0, 1.0], 0.5) == pytest.approx(3.5)
+    assert plots.last_rise(times, [1.0, 0.0, 1.0, 0.0, 0.0], 0.5) == pytest.approx(1.5)
+    with pytest.raises(ValueError):
+        plots.last_rise(times, [1.0, 1.0, 0.0, 0.0, 0.0], 0.5)
+
+
+def test_powerdown_columns_garbled_or_missing(tmp_path):
+    names = ["idda_ua", "pd_v", "out_v"]
+    header = " time idda_ua pd_v out_v\n"
+    cases = {
+        "header.txt": " time v(pd) idda_ua out_v\n0 1 2 3\n1e-9 1 2 3\n",
+        "short_row.txt": header + "0 1 2 3\n1e-9 1 2\n",
+        "text.txt": header + "0 1 2 3\n1e-9 1 nan? 3\n",
+        "backwards.txt": header + "0 1 2 3\n2e-9 1 2 3\n1e-9 1 2 3\n",
+        "one_row.txt": header + "0 1 2 3\n",
+        "empty.txt": "",
+    }
+    for name, text in cases.items():
+        path = tmp_path / name
+        path.write_text(text)
+        with pytest.raises(ValueError):
+            plots.read_columns(path, names)
+    with pytest.raises(OSError):
+        plots.read_columns(tmp_path / "absent.txt", names)
+
+
+def test_powerdown_plot_without_its_run_fails(tmp_path):
+    spec = tmp_path / "spec"
+    (spec / "powerdown_entry" / "typical").mkdir(parents=True)
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    with pytest.raises(OSError):
+        plots.powerdown(spec, "none", tmp_path, pyplot)
