@@ -190,9 +190,50 @@ The integrator output settles to within 1 mV of its reset level after PD is
 released, as the waveform below shows for the three corners. No block is
 self-biased, and every bias comes from IREF. In power-down the logic supply
 is switched off behind a stacked header, every analog branch is opened, and
-the outputs are held low. A power-down waveform is not plotted yet.
+the outputs are held low.
 
 .. image:: wakeup.png
+
+PD can rise at any time, also in the middle of a conversion. It clears the
+release synchroniser at once, without a clock edge, and the sequencer is
+reset to Wake. The conversion in progress is abandoned without VALID and its
+count is lost. From the moment PD rises, the logic holds the levels listed
+below.
+
+==========================================  ===================================
+Signal                                      Level in power-down
+==========================================  ===================================
+CODE[7:0], VALID, OVERFLOW, BUSY, WAITING   low
+WINDOW, DEINT, STROBE, PHI_B                low
+PHI_A, RESET_SWITCH, AUTO_ZERO              high
+==========================================  ===================================
+
+Every bias branch opens, the integrator output is pulled to VDDA and the
+capacitor's plates are shorted. When PD falls again, the IP wakes as
+described above, and with CONVERT high a new conversion starts from Reset.
+WINDOW then rises 2.55 us after the release, which covers two synchroniser
+edges, 20 cycles of Wake and 4 of Reset.
+
+The waveform below shows the VDDA current, averaged over 50 ns, and the
+integrator output when PD rises halfway through Integrate (12.825 us after
+WINDOW) with the clock and a 50 % pulse running. The figures in the next
+table come from ``signoff sim`` runs of the powerdown_entry bench at each
+corner, with the extracted integrator core, the other blocks on the schematic
+and the logic as RTL. The entry time is resolved in steps of 50 ns, one pulse
+period. The logic supply is left out because the logic runs as RTL, and the
+power-down current of section 6 covers both supplies.
+
+=============================================  ==========  =========  =========  =========
+Parameter                                      Limit       typical    slow_cold  fast_hot
+=============================================  ==========  =========  =========  =========
+VDDA current, last 1 us of Integrate (uA)                  56.4       51.5       70.1
+PD to VDDA current settled within 2 uA (us)                0.1        0.1        0.1
+VDDA current, 1.5 to 2 us after PD (uA)        at most 2   0.012      0.005      0.88
+Capacitor voltage after PD (uV)                            0.09       0.04       2.3
+Signals away from their power-down level       none        0          0          0
+=============================================  ==========  =========  =========  =========
+
+.. image:: powerdown.png
 
 11. Layout
 ==========
