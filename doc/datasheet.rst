@@ -209,7 +209,7 @@ PHI_A, RESET_SWITCH, AUTO_ZERO              high
 ==========================================  ===================================
 
 Every bias branch opens, the integrator output is pulled to VDDA and the
-capacitor's plates are shorted. When PD falls again, the IP wakes as
+capacitor is left with no charge. When PD falls again, the IP wakes as
 described above, and with CONVERT high a new conversion starts from Reset.
 WINDOW then rises 2.55 us after the release, which covers two synchroniser
 edges, 20 cycles of Wake and 4 of Reset.
