@@ -5,10 +5,11 @@
 .include ../spice/pwdc_core.sp
 
 * PD falls at 0.2 us, so WINDOW rises at 2.75 us (two synchroniser edges, 20
-* of Wake and 4 of Reset) and would fall at 28.35 us. PD rises again 12.825 us
-* after WINDOW, 25 ns past the clock edge halfway through Integrate.
+* of Wake and 4 of Reset) and would fall at 28.35 us. PD rises again 3.225 us
+* after WINDOW, 25 ns past the clock edge that ends cycle 32 of Integrate. An
+* entry halfway through Integrate cost 10 CPU-minutes a corner.
 .param t_release=0.2u
-.param t_pd=15.575u
+.param t_pd=5.975u
 .param t_settle=2u
 .param tstop='t_pd + t_settle'
 

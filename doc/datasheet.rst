@@ -215,7 +215,7 @@ WINDOW then rises 2.55 us after the release, which covers two synchroniser
 edges, 20 cycles of Wake and 4 of Reset.
 
 The waveform below shows the VDDA current, averaged over 50 ns, and the
-integrator output when PD rises halfway through Integrate (12.825 us after
+integrator output when PD rises 32 cycles into Integrate (3.225 us after
 WINDOW) with the clock and a 50 % pulse running. The figures in the next
 table come from ``signoff sim`` runs of the powerdown_entry bench at each
 corner, with the extracted integrator core, the other blocks on the schematic
