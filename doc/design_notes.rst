@@ -250,10 +250,17 @@ models.
    from nothing at 0.17 ns to the full width plus gain at 0.2 ns at
    slow_cold, steeper than the 50 ps grid let the model see (0.125 to
    0.25 ns at typical gave the same picture). The grid is now 25 to 50 ps
-   below 0.3 ns, so the model shows this step. Closing the row needs less
-   switching charge in the pair, for example a drive swing near 0.5 V in
-   place of 0.84 V, or a smaller pair with its matching recovered elsewhere.
-   Both change the drawn core, and the row stays open with its figure.
+   below 0.3 ns, so the model shows this step, and ``model_linearity`` at
+   typical then read 0.52 LSB at code 1 (0.49 on the old grid).
+
+   A fourth change returned the present driver's pull-downs to a low rail,
+   an ideal source at 0.2, 0.3 or 0.35 V in a scratch deck, to cut the
+   swing on the pair's gates. The charge against width did not become
+   monotonic (at 0.35 V a 0.175 ns pulse gained 638 ps and a 25 ns pulse
+   26 ps), and the cause was not traced. Closing the row needs an output stage designed for a low
+   swing near 0.5 V with its own buffered low rail, or a smaller pair in the
+   drawn core with its matching recovered elsewhere. The row stays open with
+   its figure.
 
 
 4. Integrator core and top level
