@@ -140,6 +140,19 @@ models.
    VB on each held node, and a VB buffered against the switches' charge, are
    the planned fix.
 
+   That fix was simulated and not taken. An NMOS switch to VB closed by PD
+   on each held node, a PMOS pulling VB to VDDA in power-down and a VB string
+   at 5.6 uA (100 kohm, a 4 um copy and 45 kohm) kept VB above 0.28 V after
+   1 us of power-down from held nodes at 0.07 V in a scratch ``wakeup`` at
+   slow_cold (-0.24 V before), but VB read only 0.60 V against 0.65 V at the
+   end of Reset, because the NMOS switches lift the held nodes only to VDDA
+   less a threshold. Started near 1.1 V, the held pairs settled slowly from
+   above VB (KP - KN 2.46 mV at the end of Reset). ``wakeup`` at slow_cold
+   read 0.80 us (0.66 us before) and ``comparator_hold`` 0.118 mV at
+   fast_hot (0.109 mV before). Sample 22 of 30 of ``mismatch_comparator`` at
+   typical stopped with a time step too small, while the same seed ends with
+   the 400 kohm string, and a stopped sample fails the mismatch row.
+
 3. Bias, VCM and steering
 =========================
 
@@ -515,6 +528,19 @@ models.
    signoff writes each row parameter into the deck header as a .param and
    ``{low}`` is no parameter. The states are numbered 0, 1 and 2, and
    ``tools/chip_wake.py`` refuses any other value of ``SIGNOFF_STATE``.
+
+6.6 Power-down entry current read over 50 ns windows
+   While integrating, every PULSE edge draws a spike on VDDA, so a threshold
+   on the raw current of ``powerdown_entry`` found no settling instant. The
+   bench averages over windows of one pulse period, and the entry time is
+   given in steps of 50 ns.
+
+6.7 Power-down entry halfway through Integrate
+   With PD entering halfway through Integrate, ``powerdown_entry`` took
+   about 10 CPU-minutes a corner, 43 % of its time points being steps under
+   50 ps at edges. PD now enters 32 cycles into Integrate, which took
+   3.9 CPU-minutes at fast_hot.
+
 
 7. Layout of the integrator core
 ================================
