@@ -91,15 +91,18 @@ its row in ``signoff/pending`` is given instead.
      - Two-flip-flop release synchroniser on the always-on supply, latch
        clock gate (sg13g2_lgcp_1), Wake after either release, every switch
        control from a flip-flop.
-     - ``wakeup``; the logic bench and the recorded PD-edge runs are pending
-       (``logic_bench``, ``pd_edge_runs``).
+     - ``wakeup``, ``logic_bench`` (PD in every phase and near every clock
+       edge, RTL and netlist), ``powerdown_entry`` (PD in Integrate, analog
+       part on transistors). PD-edge runs on transistors are pending
+       (``pd_edge_runs``).
    * - R11
      - End codes need 0.195 ns pulses, which kit gates at slow_cold swallow,
        while a one-ratio model would pass DNL.
      - Risk
      - One buffer before the steering driver, WINDOW and DEINT on the driver's
        enables, charge against pulse and gap width characterised per corner.
-     - Pending: ``pwdc:spec:dnl`` and ``end_code_runs``.
+     - ``make end-codes`` (README section 3.6). Pending:
+       ``pwdc:spec:dnl`` (design notes 3.14).
    * - S1
      - Releasing PD powers up the switched logic with its synchroniser
        unpowered during power-down, so it can start in any state and skip Wake.
@@ -169,7 +172,8 @@ in ``signoff/pending`` is given.
        exact end-code widths.
      - Missing charge at both ends of the range
      - The conversion bench takes an edge time and keeps the width at half
-       swing exact. The driver is unchanged (design notes 3.12).
+       swing exact. The driver is unchanged after four attempts (design
+       notes 3.12, 3.14).
      - ``make end-codes`` on the extracted core: codes 1, 2, 254 and 255
        read 1, 3, 254 and 255. Row ``pulse_shrink_spread`` and the DNL row
        of the model, both pending.
