@@ -194,7 +194,7 @@ The real-number model (`model/pwdc_model.sv`) runs the same control RTL as
 the transistors. A steered pulse of width w after a gap g adds
 I (w - s(w, g)) to the charge on C, where the shrink s is read from block runs
 of the steering driver, sink and pair at widths and gaps from 0.1 to 25 ns at
-the same corner. Leakage into S acts with the orientation's sign, the
+the same corner, 25 to 50 ps apart below 0.3 ns. Leakage into S acts with the orientation's sign, the
 de-integration removes (I + I_leak) per unit time, and at strobe j the
 comparator reads the charge at t_j less its delay against C times its
 threshold, both from `comparator_hold`. Each model bench characterises what it
@@ -247,6 +247,10 @@ These runs were made once, at the corners named, and are not repeated by CI.
 | `mismatch_comparator`, typical, 30 samples, deck of f0bb138 | threshold after auto-zero and 52 us from -0.58 to 0.62 LSB, sigma 0.26 LSB, every sample ended |
 | latch noise cross-check, typical, 200 strobes with trrandom sources (seeds 1 and 2) | S-curve sigma 1.29 mV at the latch inputs against 1.30 mV from `comparator_noise` (design notes 2.12) |
 | leakage into S, extracted core held in orientation A at fast_hot | 0.65 nA (design notes 4.18) |
+| `powerdown_entry` with PD halfway through Integrate, `signoff sim` at the three corners, extracted core | VDDA current 0.012, 0.005 and 0.88 uA after 2 us, settled within 0.1 us, no output away from its power-down level, about 10 CPU-minutes each (design notes 6.7) |
+| `model_linearity` at typical with `model_charge` sampling the runt region every 25 ps, `signoff sim` | DNL 0.52 LSB at code 1 (design notes 3.14) |
+| four steering driver variants at slow_cold, scratch decks of the `model_charge` circuit | none passed a 0.15 ns pulse with the gain of longer ones (design notes 3.14) |
+| comparator with power-down switches to VB and a 5.6 uA VB string (not kept), `signoff sim` one corner each | `wakeup` 0.80 us at slow_cold, `comparator_hold` 0.118 mV at fast_hot, `powerdown` 1.65 uA at fast_hot, sample 22 of 30 of `mismatch_comparator` at typical stopped (design notes 2.13) |
 
 The crossed corners combine the specification's ranges in ways the locked
 corners do not: slow_hot (ss, 1.08 V, 125 C, res wcs, MIM bcs), fast_cold_low
