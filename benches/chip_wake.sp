@@ -1,6 +1,6 @@
 * PWDC8 chip wake-up: every block and the logic on transistors
 * ==============================================================================
-* chip_wake.sp : PD release through Wake and Reset into Integrate
+* chip_wake.sp : PD release through Wake into Reset
 * ==============================================================================
 .include ../spice/pwdc_core.sp
 .include ../spice/pwdc.sp
@@ -9,7 +9,8 @@
 .param duty=0.0625
 .param phase=13.7n
 .param pd_release=300n
-.param tstop=3.1u
+* BUSY rises 2.45 us into the run, and the rows need nothing after it.
+.param tstop=2.6u
 
 * The starting state of the logic comes as .ic cards from chip_wake.py.
 .include chip_sources.inc

@@ -124,33 +124,34 @@ with WAITING high in between. One conversion takes at most 519 cycles.
 6. Electrical characteristics
 =============================
 
-The figures below come from one CI run of commit f0bb138 (``signoff run`` of
+The figures below come from one CI run of commit 6490519 (``signoff run`` of
 every configuration in a clean clone). Transistor figures use the extracted
 integrator core and the other blocks on the schematic with estimated wire
 loads. Model figures take their parameters from block runs on those netlists
 at the same corner.
 
-=========================================  ============  ==========  =========  =========  ==========
-Parameter                                  Limit         typical     slow_cold  fast_hot   Source
-=========================================  ============  ==========  =========  =========  ==========
-Code error at 6.25 % (LSB)                 at most 2     0           0          1          transistors
-Code error at 50 % (LSB)                   at most 2     0           1          0          transistors
-Code error at 93.75 % (LSB)                at most 2     0           1          0          transistors
-Code error, whole IP from power-down (LSB) at most 2     0                                 transistors
-Power while converting (uW)                at most 200   81.8                              transistors
-Wake-up to 1 mV (us)                       at most 2     0.87        0.66       0.74       transistors
-Power-down current (uA)                    at most 2     0.13        0.08       1.65       transistors
-Integrator phase margin, reset (deg)       at least 55   89.9        90.8       85.4       transistors
-Integrator phase margin, integrate (deg)   at least 55   79.3        70.9       81.4       transistors
-Other loops, least phase margin (deg)      at least 55   62.8        61.7       65.7       transistors
-Comparator noise at 125 C (mV rms)         at most 0.5   0.36        0.33       0.43       .noise
-Model against transistors at 50 % (LSB)    at most 1     0           1          0          model
-Code error under mismatch, 30 samples      at most 2     1                                 model
-DNL over all codes (LSB)                   at most 0.5   0.49        0.66       0.14       model
-=========================================  ============  ==========  =========  =========  ==========
+============================================  ============  ==========  =========  =========  ===========
+Parameter                                     Limit         typical     slow_cold  fast_hot   Source
+============================================  ============  ==========  =========  =========  ===========
+Code error at 6.25 % (LSB)                    at most 2     0           0          1          transistors
+Code error at 50 % (LSB)                      at most 2     0           1          0          transistors
+Code error at 93.75 % (LSB)                   at most 2     0           1          0          transistors
+Code error, whole IP from power-down (LSB)    at most 2     0                                 transistors
+Power while converting (uW)                   at most 200   81.8                              transistors
+Wake-up to 1 mV (us)                          at most 2     0.87        0.66       0.74       transistors
+Power-down current (uA)                       at most 2     0.13        0.08       1.65       transistors
+Integrator phase margin, reset (deg)          at least 55   89.9        90.8       85.4       transistors
+Integrator phase margin, integrate (deg)      at least 55   79.3        70.9       81.4       transistors
+Other loops, least phase margin (deg)         at least 55   62.8        61.7       65.7       transistors
+Comparator noise at 125 C (mV rms)            at most 0.5   0.36        0.33       0.43       .noise
+Model against transistors at 50 % (LSB)       at most 1     0           1          0          model
+Code error under mismatch, 30 samples         at most 2     1                                 model
+DNL over all codes (LSB)                      at most 0.5   0.52        0.79       0.11       model
+============================================  ============  ==========  =========  =========  ===========
 
-The DNL at slow_cold misses its limit at code 1 (section 8). The noise is an
-estimate from .noise, because ngspice has no periodic noise analysis. The
+The DNL misses its limit at code 1 at typical and slow_cold (section 8). The
+noise is an estimate from .noise, because ngspice has no periodic noise
+analysis. The
 logic passes its self-checking bench and the reset test with no failure, and
 the routed logic has no violation and a hold slack of 0.13 ns at the fast
 corner with a 5 % derate.
@@ -168,8 +169,10 @@ corners, with the codes of the transistor-level conversions as dots.
 
 The DNL of every code comes from a fine duty sweep of the model, with the
 charge of runt pulses and gaps characterised on transistors at each corner.
-Code 1 is narrow, because pulses of 0.1 and 0.15 ns deliver little or no
-charge at slow_cold while a 0.2 ns pulse delivers its full width.
+Code 1 is narrow at typical and slow_cold, because a pulse below a threshold
+width (0.175 ns at slow_cold) delivers no charge, while a wider one delivers
+its width plus a gain of 0.08 to 0.13 ns from the steering pair's switching
+charge. The runt region is characterised every 25 to 50 ps.
 
 .. image:: dnl.png
 
@@ -217,19 +220,19 @@ edges, 20 cycles of Wake and 4 of Reset.
 The waveform below shows the VDDA current, averaged over 50 ns, and the
 integrator output when PD rises 32 cycles into Integrate (3.225 us after
 WINDOW) with the clock and a 50 % pulse running. The figures in the next
-table come from ``signoff sim`` runs of the powerdown_entry bench at each
-corner, with the extracted integrator core, the other blocks on the schematic
-and the logic as RTL. The entry time is resolved in steps of 50 ns, one pulse
+table come from the powerdown_entry bench in the CI run of commit 6490519,
+with the extracted integrator core, the other blocks on the schematic and the
+logic as RTL. The entry time is resolved in steps of 50 ns, one pulse
 period. The logic supply is left out because the logic runs as RTL, and the
 power-down current of section 6 covers both supplies.
 
 =============================================  ==========  =========  =========  =========
 Parameter                                      Limit       typical    slow_cold  fast_hot
 =============================================  ==========  =========  =========  =========
-VDDA current, last 1 us of Integrate (uA)                  56.4       51.5       70.1
+VDDA current, last 1 us before PD (uA)                     55.0       50.2       69.3
 PD to VDDA current settled within 2 uA (us)                0.1        0.1        0.1
 VDDA current, 1.5 to 2 us after PD (uA)        at most 2   0.012      0.005      0.88
-Capacitor voltage after PD (uV)                            0.09       0.04       2.3
+Capacitor voltage after PD (uV)                            0.09       0.04       1.3
 Signals away from their power-down level       none        0          0          0
 =============================================  ==========  =========  =========  =========
 

@@ -97,7 +97,7 @@ transistors from three starting states.
 ### 3.1 Sign-off rows
 
 Every figure in the tables of sections 3.1 to 3.4 comes from one run of
-`.ci/run` in a clean clone of commit f0bb138 with an empty HOME, which runs
+`.ci/run` in a clean clone of commit 6490519 with an empty HOME, which runs
 `signoff run` on both configurations in `signoff/`. The integrator core is
 extracted from its layout (capacitance only) and every other block is on the
 schematic with estimated wire loads. The corners are typical (tt, 1.20 V,
@@ -120,7 +120,7 @@ the same netlists at the same corner.
 | comparator_noise at 125 C (mV rms, estimate from .noise) | at most 0.5 | 0.36 | 0.33 | 0.43 | comparator_noise |
 | model_agreement, model against transistors at 50 % (LSB) | at most 1 | 0 | 1 | 0 | model_agreement |
 | code_error_mismatch, 30 samples at typical (LSB) | at most 2 | 1 | | | model_mismatch |
-| dnl (LSB, model) | at most 0.5 | 0.49 | 0.66, unmet | 0.14 | model_linearity |
+| dnl (LSB, model) | at most 0.5 | 0.52, unmet | 0.79, unmet | 0.11 | model_linearity |
 | logic_bench (failures) | 0 | 0 | | | logic_bench |
 | reset_test (unknown outputs) | 0 | 0 | | | reset_test |
 | route_violations | 0 | 0 | | | flow |
@@ -133,8 +133,8 @@ and 16.1 uW of logic from its transistor window. The logic's budget of 32
 flip-flops in the plan is revised to 51: the rate timer adds a two-stage RATE
 synchroniser, a 14-bit interval counter and the WAITING flip-flop, held while
 RATE is 00. The logic window rose from 11.0 uW (CI of 432e91f) to 16.1 uW with
-them and the latch gate of the release synchroniser. The DNL misses at slow_cold
-at code 1 (section 3.4) and stands in `signoff/pending`. The flow's rows come
+them and the latch gate of the release synchroniser. The DNL misses at typical
+and slow_cold at code 1 (section 3.4) and stands in `signoff/pending`. The flow's rows come
 from one ORFS run that times the slow (1.08 V, 125 C) and fast (1.32 V,
 -40 C) corners with 5 % early and late derates; the setup figures are set by
 the 10 ns bound on the asynchronous inputs PD, RST_N and CONVERT, and the
@@ -183,6 +183,8 @@ the same CI run.
 | pulse_shrink_spread (ps) | at most 30 | 98.7 | 402.9 | 43.5 | pulse_charge |
 | core_reset_settle (us) | at most 0.4 | 0.13 | 0.25 | 0.12 | core_reset |
 | core_area (um2) | at most 100000 | 85901 | | | integrator_core layout |
+| powerdown_entry_current, 2 us after PD in Integrate (uA) | at most 2 | 0.012 | 0.005 | 0.88 | powerdown_entry |
+| powerdown_entry_outputs (outputs away from their power-down level) | 0 | 0 | 0 | 0 | powerdown_entry |
 
 The rail dip rose from 34 to 41 mV with the rate timer's 19 flip-flops on the
 switched rail. VCM stays within the plan's target of 20 mV of VDDA/2 (a design target, not a
@@ -203,8 +205,8 @@ needs itself. The table below gives the figures of the CI run.
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | model code at 50 % / transistor code | 128 / 128 | 128 / 129 | 128 / 128 |
-| DNL, worst (LSB), at code | 0.49, 1 | 0.66, 1 | 0.14, 1 |
-| CPU of model_agreement (s) | 1786 | 1799 | 1816 |
+| DNL, worst (LSB), at code | 0.52, 1 | 0.79, 1 | 0.11, 1 |
+| CPU of model_agreement (s) | 2155 | 2193 | 2232 |
 
 Over 30 mismatch samples at typical the worst code error over 6.25, 50 and
 93.75 % was 0 in 20 samples and 1 in 10.
@@ -214,7 +216,7 @@ Over 30 mismatch samples at typical the worst code error over 6.25, 50 and
 The core's schematic has no wire loads since it was drawn. The schematic
 figures below come from `signoff sim --schematic` runs of commit 432e91f at
 the three corners, whose netlists this commit keeps, and the extracted ones
-from the CI run of f0bb138.
+from the CI run of 6490519.
 
 | Figure | Netlist | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -269,21 +271,24 @@ The table below gives their figures. No block stopped working there.
 
 ### 3.7 CI time
 
-The CI run above took 5,585 s (93 minutes) of wall time on eight cores with
+The CI run above took 6,990 s (117 minutes) of wall time on eight cores with
 eight workers, exit 0, with `SIGNOFF PASS` for integrator_core and
-`SIGNOFF OPEN` for pwdc (the DNL at slow_cold, the pulse shrink spread and the
-model fault that the DNL row cannot yet show caught). Nothing else ran on the
-machine. The spec check of pwdc took 4,799 s and its three faults 722 s. The
-nine conversions started first. The longest runs are the conversions (up to
-about 40 minutes each), `model_agreement` (1,786 to 1,816 s of CPU each, most
-of it its own transistor conversion at 50 %), `chip` (1,286 s for the
-conversion and 814 s for the logic window) and the three `chip_wake` states,
-now run in parallel (924 to 977 s each). CI stays inside its 120 minutes, but
-with less room than before. A larger step cap on the conversions does not
-help: a run at typical and 6.25 % with a 5 ns cap had used 951 s of CPU
-without ending, against 1,063 s for the whole conversion with 2 ns (design
-notes 6.4), because the pulse and clock edges set the time points. It was
-stopped there.
+`SIGNOFF OPEN` for pwdc (the DNL, the pulse shrink spread and the model fault
+that the DNL row cannot yet show caught). Nothing else ran on the machine. The
+spec check of pwdc took 5,849 s and its three faults 1,074 s. The same decks
+used 15 to 25 % more CPU than in the CI run of f0bb138 (a conversion at 50 %
+inside `model_agreement` 1,763 s against 1,533 s), so the machine's speed
+varies between runs. Two changes after this run shorten its tail, which was
+the three `chip_wake` states (about 21 minutes each, started 76 minutes in)
+followed by the faults (18 minutes, of which the DNL fault's three
+`model_linearity` runs took all but 3). Benches start in row order, so the
+`powerdown_entry` rows now follow the review cases and `chip_wake` starts
+first, and `chip_wake` now stops 0.15 us after BUSY (2.6 us in place of
+3.1 us). The whole CI was not run again after them. A larger step cap on the
+conversions does not help: a run at typical and 6.25 % with a 5 ns cap had
+used 951 s of CPU without ending, against 1,063 s for the whole conversion
+with 2 ns (design notes 6.4), because the pulse and clock edges set the time
+points. It was stopped there.
 
 ## 4 Getting started
 
