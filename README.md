@@ -284,7 +284,10 @@ followed by the faults (18 minutes, of which the DNL fault's three
 `model_linearity` runs took all but 3). Benches start in row order, so the
 `powerdown_entry` rows now follow the review cases and `chip_wake` starts
 first, and `chip_wake` now stops 0.15 us after BUSY (2.6 us in place of
-3.1 us). The whole CI was not run again after them. A larger step cap on the
+3.1 us). A `signoff sim` of the three `chip_wake` states at typical with the
+new stop gave the same figures (22 edges, 0.0004 V, 41.2 mV) with 1,027 to
+1,076 s of CPU against 1,203 to 1,279 s in the CI run. The whole CI was not run
+again after these changes. A larger step cap on the
 conversions does not help: a run at typical and 6.25 % with a 5 ns cap had
 used 951 s of CPU without ending, against 1,063 s for the whole conversion
 with 2 ns (design notes 6.4), because the pulse and clock edges set the time
