@@ -483,6 +483,16 @@ models.
    power are therefore measured by ``chip`` with the logic as its gate-level
    netlist in Icarus, plus a transistor window of the logic alone.
 
+5.4 CI at 117 minutes
+   The CI run of commit 6490519 took 6,990 s against the 120 minute limit.
+   Benches start in row order, so the three ``chip_wake`` states, whose rows
+   follow every locked row, started 76 minutes in and ran about 21 minutes,
+   and the faults followed for 18 minutes. The same decks also used 15 to
+   25 % more CPU than in the run before. ``chip_wake`` now stops at 2.6 us,
+   0.15 us after BUSY, which cut its CPU to 1,027 to 1,076 s in a
+   ``signoff sim`` at typical, and the ``powerdown_entry`` rows now follow
+   the review cases so that ``chip_wake`` starts ahead of them.
+
 
 6. Benches
 ==========
@@ -540,6 +550,11 @@ models.
    about 10 CPU-minutes a corner, 43 % of its time points being steps under
    50 ps at edges. PD now enters 32 cycles into Integrate, which took
    3.9 CPU-minutes at fast_hot.
+
+6.8 Reader of the power-down waveform
+   The first ``last_rise`` in ``doc/plots.py`` passed a voltage level to a
+   helper that expects a time, and its known-answer test failed. The
+   crossing is now computed in the function itself.
 
 
 7. Layout of the integrator core

@@ -5,8 +5,8 @@
 """python3 doc/plots.py RUN_FOLDER --run "CI of commit abc1234" [--out doc]
 
 Reads the spec folder of a `signoff run` of signoff/pwdc.toml and writes the
-transfer curve, DNL, mismatch, wake-up and power-down plots of the datasheet. Each plot
-names the run in its footnote. A missing or garbled file stops the script.
+transfer curve, DNL, mismatch, wake-up and power-down plots of the datasheet.
+Each plot names the run in its footnote. A missing or garbled file stops the script.
 """
 import argparse
 import bisect
