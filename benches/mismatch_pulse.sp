@@ -7,7 +7,10 @@
 * pulses, after 4 that settle the rails, is compared with the continuous
 * current over their high time and scaled to the 512 pulses of a window. The
 * error is printed in LSB, 100 ns of full current. The window's own edges,
-* once per conversion, are left out.
+* once per conversion, are left out. The 0.1 ns pulse, the 0.1 ns gap and the
+* 25 ns pulse are also printed as shrink, the width less the charge over the
+* continuous current, in ps as pulse_charge prints it, so the model can bend
+* both ends of its transfer with each sample.
 
 * Statistical models: each run is one mismatch sample. The pair's devices
 * are separate instances, so each draws its own threshold.
@@ -99,6 +102,8 @@ if charge < -1
 end
 let error_50_lsb = 512 * (charge / 8 - $current * 25n) / ($current * 100n)
 print error_50_lsb
+let shrink_w25_ps = 1e12 * (25n - charge / (8 * $current))
+print shrink_w25_ps
 
 * 46.875n pulses
 alter @vpul[pulse] = [ 0 $supply 20n 0.1n 0.1n 46.775n 50n ]
@@ -110,6 +115,28 @@ if charge < -1
 end
 let error_94_lsb = 512 * (charge / 8 - $current * 46.875n) / ($current * 100n)
 print error_94_lsb
+
+* 0.1n pulses, the source's top 1 fs wide
+alter @vpul[pulse] = [ 0 $supply 20n 0.1n 0.1n 1f 50n ]
+tran 0.05n 0.62u 0 0.5n
+let charge = -1e3
+meas tran charge integ i(vmeas) from=0.2u to=0.6u
+if charge < -1
+  set failed = 1
+end
+let shrink_w0p1_ps = 1e12 * (0.1n - charge / (8 * $current))
+print shrink_w0p1_ps
+
+* 0.1n gaps
+alter @vpul[pulse] = [ 0 $supply 20n 0.1n 0.1n 49.8n 50n ]
+tran 0.05n 0.62u 0 0.5n
+let charge = -1e3
+meas tran charge integ i(vmeas) from=0.2u to=0.6u
+if charge < -1
+  set failed = 1
+end
+let shrink_g0p1_ps = 1e12 * (49.9n - charge / (8 * $current))
+print shrink_g0p1_ps
 
 * A failed measure voids the run.
 if $failed > 0

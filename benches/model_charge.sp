@@ -5,13 +5,14 @@
 
 * The circuit of pulse_charge: the IP's driver, sink, VCM buffer and bias
 * mirror, and a copy of the steering pair feeding S of the core through an
-* ammeter. Each width or gap runs as its own transient at 20 MHz from 0.1 ns
-* source edges through 1 kOhm. Four pulses settle the rails and the next four
-* are integrated. The shrink is the width less the charge over the continuous
-* current. Widths of 0.1 to 5 ns run with long gaps, gaps of 0.1 to 5 ns with
-* long pulses, and the 25 ns pulse gives the shrink far from both. Below
-* 0.3 ns the points are 25 to 50 ps apart, because the charge of a runt pulse
-* steps within one LSB of width (0.195 ns) and the model interpolates linearly.
+* ammeter. Each width or gap runs as its own transient at 20 MHz from source
+* edges of {edge} (0.1 ns unless set) through 1 kOhm. Four pulses settle the
+* rails and the next four are integrated. The shrink is the width less the
+* charge over the continuous current. Widths of 0.1 to 5 ns run with long
+* gaps, gaps of 0.1 to 5 ns with long pulses, and the 25 ns pulse gives the
+* shrink far from both. Below 0.3 ns the points are 25 to 50 ps apart,
+* because the charge of a runt pulse steps within one LSB of width
+* (0.195 ns) and the model interpolates linearly.
 *
 * The leakage run holds PULSE low, so the copy's S device is off as in the
 * gaps of the window, and its drain current is read against the continuous
@@ -20,6 +21,8 @@
 
 * The charge tolerance must sit far below the 0.5 aC of 1 ps of current.
 .option chgtol=1e-18
+
+.param edge=0.1n
 
 .param pair_w=1u
 .param pair_l=0.5u
@@ -42,9 +45,12 @@ Cw_vcm vcm 0 0.5p
 * ------------------------------------------------------------------------------
 * Pulse path
 * ------------------------------------------------------------------------------
-Vpul  pulse_src 0 pulse(0 {vdd} 20n 0.1n 0.1n 0.9n 50n)
+Vpul  pulse_src 0 pulse(0 {vdd} 20n {edge} {edge} 0.9n 50n)
 Rpul  pulse_src pulse 1k
 Vwin  window 0 {vdd}
+
+* The control block cannot read a parameter, so the edge is read as a voltage.
+Vedge edge_time 0 {edge}
 XDRV  VDDA 0 pulse window 0 steer steer_b vcm ib_drv 0 steering_driver
 XSINK VDDA 0 tail dump vcm ib_steer 0 steering_cell
 Cw_dump dump 0 20f
@@ -68,10 +74,13 @@ set num_threads=1
 op
 let supply = v(vdda)
 set supply = $&supply
+let edge = v(edge_time)
+set edge = $&edge
+echo "edge = $edge"
 set failed = 0
 
 * Continuous current and capacitance: PULSE held high
-alter @vpul[pulse] = [ 0 $supply 20n 0.1n 0.1n 100u 200u ]
+alter @vpul[pulse] = [ 0 $supply 20n $edge $edge 100u 200u ]
 tran 0.05n 0.41u 0 0.5n
 let charge = -1e3
 let plate_start = -1e3
@@ -93,7 +102,7 @@ echo "capacitance = $&capacitance"
 set current = $&current
 
 * Leakage: PULSE held low
-alter @vpul[pulse] = [ 0 0 20n 0.1n 0.1n 100u 200u ]
+alter @vpul[pulse] = [ 0 0 20n $edge $edge 100u 200u ]
 tran 0.05n 0.41u 0 0.5n
 let charge = -1e3
 meas tran charge integ i(vmeas) from=0.2u to=0.4u
@@ -103,14 +112,14 @@ end
 let leakage = charge / 0.2u
 echo "leakage = $&leakage"
 
-* Widths with 45 ns gaps or more. The source's width is 0.1 ns short of the
-* width at half swing, and the shortest pulse gets 1 fs.
+* Widths with 45 ns gaps or more. The source's width is one edge short of
+* the width at half swing, and at least 1 fs.
 foreach width 0.1n 0.125n 0.15n 0.175n 0.2n 0.25n 0.3n 0.5n 1n 5n 25n
-  let high = $width - 0.1n
+  let high = $width - $edge
   if high < 1f
     let high = 1f
   end
-  alter @vpul[pulse] = [ 0 $supply 20n 0.1n 0.1n $&high 50n ]
+  alter @vpul[pulse] = [ 0 $supply 20n $edge $edge $&high 50n ]
   tran 0.05n 0.41u 0 0.5n
   let charge = -1e3
   meas tran charge integ i(vmeas) from=0.2u to=0.4u
@@ -123,8 +132,8 @@ end
 
 * Gaps with 45 ns pulses or more
 foreach gap 0.1n 0.125n 0.15n 0.175n 0.2n 0.25n 0.3n 0.5n 1n 5n
-  let high = 50n - $gap - 0.1n
-  alter @vpul[pulse] = [ 0 $supply 20n 0.1n 0.1n $&high 50n ]
+  let high = 50n - $gap - $edge
+  alter @vpul[pulse] = [ 0 $supply 20n $edge $edge $&high 50n ]
   tran 0.05n 0.41u 0 0.5n
   let charge = -1e3
   meas tran charge integ i(vmeas) from=0.2u to=0.4u

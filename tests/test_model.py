@@ -52,10 +52,32 @@ def test_charge_figures_failed_or_missing_input_fails():
 
 def test_mismatch_points_sign_and_scale():
     # 0.512 LSB over 512 pulses is 0.1 ns of current a pulse; extra charge shrinks negatively.
-    widths, gaps, far = model_blocks.mismatch_points({"error_6_lsb": 0.512, "error_50_lsb": -1.024, "error_94_lsb": 0.0})
-    assert [value for point in widths for value in point] == pytest.approx([3.125e-9, -0.1e-9, 25e-9, 0.2e-9])
-    assert [value for point in gaps for value in point] == pytest.approx([3.125e-9, 0.0, 25e-9, 0.2e-9])
-    assert far == pytest.approx(0.2e-9)
+    figures = {"error_6_lsb": 0.512, "error_50_lsb": 0.0, "error_94_lsb": -1.024,
+               "shrink_w0p1_ps": 30.0, "shrink_g0p1_ps": -20.0, "shrink_w25_ps": 5.0}
+    widths, gaps, far = model_blocks.mismatch_points(figures)
+    assert [value for point in widths for value in point] == pytest.approx(
+        [0.1e-9, 30e-12, 3.125e-9, -0.1e-9, 25e-9, 5e-12])
+    assert [value for point in gaps for value in point] == pytest.approx(
+        [0.1e-9, -20e-12, 3.125e-9, 0.2e-9, 25e-9, 5e-12])
+    assert far == pytest.approx(5e-12)
+
+
+def test_mismatch_points_keep_width_and_gap_apart():
+    figures = {"error_6_lsb": 0.0, "error_50_lsb": 0.0, "error_94_lsb": 0.0,
+               "shrink_w0p1_ps": -20.0, "shrink_g0p1_ps": 30.0, "shrink_w25_ps": 0.0}
+    widths, gaps, _ = model_blocks.mismatch_points(figures)
+    assert widths[0][1] == pytest.approx(-20e-12)
+    assert gaps[0][1] == pytest.approx(30e-12)
+
+
+@pytest.mark.parametrize("name", ["shrink_w0p1_ps", "shrink_g0p1_ps", "shrink_w25_ps", "error_6_lsb"])
+def test_mismatch_points_missing_or_garbled_fail(name):
+    figures = {"error_6_lsb": 0.0, "error_50_lsb": 0.0, "error_94_lsb": 0.0,
+               "shrink_w0p1_ps": 1.0, "shrink_g0p1_ps": 1.0, "shrink_w25_ps": 1.0}
+    with pytest.raises(ValueError, match=name):
+        model_blocks.mismatch_points({key: value for key, value in figures.items() if key != name})
+    with pytest.raises(ValueError):
+        model_blocks.mismatch_points(dict(figures, **{name: float("nan")}))
 
 
 def test_conversions_known_answer():

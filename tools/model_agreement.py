@@ -34,6 +34,8 @@ def main(argv=None):
     folder = pathlib.Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "build/model_agreement")).resolve()
     try:
         parameters, seconds = model_blocks.characterise(folder)
+        parameters = parameters[model_blocks.EDGE]
+        charge_seconds = seconds["charge_cpu_s"][model_blocks.EDGE]
         before = model_run.cpu_seconds()
         vvp = model_run.compile_model(folder / "model")
         (_, model_code, _, model_plate, model_comparator), = model_run.run_model(vvp, folder / "model", parameters, [DUTY])
@@ -54,11 +56,11 @@ def main(argv=None):
     print(f"model_comparator_error_lsb = {model_comparator:.4f}")
     print(f"transistor_plate_error_lsb = {conversion['plate_error_lsb']:.4f}")
     print(f"transistor_comparator_error_lsb = {conversion['comparator_error_lsb']:.4f}")
-    print(f"charge_cpu_s = {seconds['charge_cpu_s']:.0f}")
+    print(f"charge_cpu_s = {charge_seconds:.0f}")
     print(f"comparator_cpu_s = {seconds['comparator_cpu_s']:.0f}")
     print(f"model_cpu_s = {model_seconds:.0f}")
     print(f"conversion_cpu_s = {conversion_seconds:.0f}")
-    print(f"cpu_s = {seconds['charge_cpu_s'] + seconds['comparator_cpu_s'] + model_seconds + conversion_seconds:.0f}")
+    print(f"cpu_s = {charge_seconds + seconds['comparator_cpu_s'] + model_seconds + conversion_seconds:.0f}")
     return 0
 
 

@@ -18,6 +18,8 @@ POINT = re.compile(r"^(width|gap) ([\d.]+)([fpnum]?) shrink (\S+)\s*$", re.M)
 NOMINAL_LSB_V = 1.41e-3          # mismatch_comparator's LSB
 WINDOW_PULSES = 512
 PERIOD = 100e-9
+EDGE = 0.1e-9                    # source edge of the characterisation
+MISMATCH_FIGURES = ("error_6_lsb", "error_94_lsb", "shrink_w0p1_ps", "shrink_g0p1_ps", "shrink_w25_ps")
 
 
 # ------------------------------------------------------------------------------
@@ -55,35 +57,66 @@ def charge_figures(text):
     return figures, widths, gaps + [(far_width, far)], far
 
 
-def mismatch_points(errors):
-    """Width and gap points from mismatch_pulse's errors over 512 pulses at
-    6.25, 50 and 93.75 % (LSB of 100 ns of full current). A pulse short of
+def mismatch_points(figures):
+    """Width and gap points of one mismatch_pulse sample: the errors over 512
+    pulses at 6.25 and 93.75 % (LSB of 100 ns of full current) and the shrink
+    of 0.1 ns pulses and gaps and of 25 ns pulses (ps). A pulse short of
     charge has a positive shrink."""
-    shrink = {key: -errors[key] * PERIOD / WINDOW_PULSES for key in ("error_6_lsb", "error_50_lsb", "error_94_lsb")}
-    widths = [(3.125e-9, shrink["error_6_lsb"]), (25e-9, shrink["error_50_lsb"])]
-    gaps = [(3.125e-9, shrink["error_94_lsb"]), (25e-9, shrink["error_50_lsb"])]
-    return widths, gaps, shrink["error_50_lsb"]
+    missing = [name for name in MISMATCH_FIGURES if name not in figures]
+    if missing:
+        raise ValueError(f"mismatch_pulse figures missing: {', '.join(missing)}")
+    values = {name: number(figures[name]) for name in MISMATCH_FIGURES}
+    runt_width = values["shrink_w0p1_ps"] * 1e-12
+    runt_gap = values["shrink_g0p1_ps"] * 1e-12
+    far = values["shrink_w25_ps"] * 1e-12
+    widths = [(0.1e-9, runt_width), (3.125e-9, -values["error_6_lsb"] * PERIOD / WINDOW_PULSES), (25e-9, far)]
+    gaps = [(0.1e-9, runt_gap), (3.125e-9, -values["error_94_lsb"] * PERIOD / WINDOW_PULSES), (25e-9, far)]
+    return widths, gaps, far
 
 
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-def run_deck(deck, folder):
+def run_deck(deck, folder, params=()):
     """Run one deck with the corner's header and netlist; its log and CPU seconds."""
     before = model_run.cpu_seconds()
-    text = chip_run.run(ROOT / deck, folder)
+    text = chip_run.run(ROOT / deck, folder, params)
     return text, model_run.cpu_seconds() - before
 
 
-def characterise(folder):
-    """Charge and comparator runs at the corner: the model's parameter text
-    and the CPU seconds of each run."""
-    folder = pathlib.Path(folder)
-    text, charge_seconds = run_deck("benches/model_charge.sp", folder / "model_charge")
-    figures, widths, gaps, far = charge_figures(text)
-    text, comparator_seconds = run_deck("benches/comparator_hold.sp", folder / "comparator_hold")
+def edge_label(edge):
+    """0.05e-9 reads 0p05ns."""
+    return f"{edge * 1e9:g}ns".replace(".", "p")
+
+
+def charge_run(folder, edge=EDGE):
+    """model_charge from source edges of `edge` seconds: its figures, width
+    and gap points, far shrink and CPU seconds."""
+    text, seconds = run_deck("benches/model_charge.sp", folder, [f"edge={edge:.6g}"])
+    printed = chip_bench.figures(text, ["edge"])["edge"]
+    if abs(printed - edge) > 1e-3 * edge:
+        raise ValueError(f"model_charge ran with {printed:g} s edges where {edge:g} s was set")
+    return (*charge_figures(text), seconds)
+
+
+def comparator_run(folder):
+    """comparator_hold: the threshold (V), the delay (s) and the CPU seconds."""
+    text, seconds = run_deck("benches/comparator_hold.sp", folder)
     comparator = chip_bench.figures(text, ["residual_mv", "delay_ns"])
-    figures.update(threshold=comparator["residual_mv"] * 1e-3, delay=comparator["delay_ns"] * 1e-9, shrink_far=far)
-    parameters = model_run.parameter_text(figures, widths, gaps)
-    (folder / "model_parameters.txt").write_text(parameters)
+    return comparator["residual_mv"] * 1e-3, comparator["delay_ns"] * 1e-9, seconds
+
+
+def characterise(folder, edges=(EDGE,)):
+    """Charge runs at each source edge and one comparator run at the corner.
+    Returns the model's parameter text by edge and the CPU seconds of the
+    runs, the charge runs' by edge."""
+    folder = pathlib.Path(folder)
+    threshold, delay, comparator_seconds = comparator_run(folder / "comparator_hold")
+    parameters, charge_seconds = {}, {}
+    for edge in edges:
+        label = edge_label(edge)
+        figures, widths, gaps, far, charge_seconds[edge] = charge_run(folder / f"model_charge_{label}", edge)
+        figures.update(threshold=threshold, delay=delay, shrink_far=far)
+        parameters[edge] = model_run.parameter_text(figures, widths, gaps)
+        (folder / f"model_parameters_{label}.txt").write_text(parameters[edge])
     return parameters, {"charge_cpu_s": charge_seconds, "comparator_cpu_s": comparator_seconds}

@@ -4,10 +4,13 @@
 # ==============================================================================
 """python3 tools/model_linearity.py [FOLDER]
 
-Characterises the pulse charge and the comparator at the corner, sweeps the
-model over all codes and locates every code transition, then prints the worst
-DNL and the codes where it occurs. Works in FOLDER ($SIGNOFF_DIR under
-signoff). Exits non-zero when a run or a reading fails.
+Characterises the pulse charge from PULSE edges of 0.05 and 0.1 ns, the ends
+of the accepted range, and the comparator at the corner. For each edge it
+sweeps the model over all codes, locates every code transition and writes
+transitions_EDGE.txt and error_EDGE.txt (the plate error of the sweep). Prints
+the worse DNL of the two edges and each edge's own, with the codes where they
+occur. Works in FOLDER ($SIGNOFF_DIR under signoff). Exits non-zero when a run
+or a reading fails.
 """
 import os
 import pathlib
@@ -18,6 +21,7 @@ import model_blocks  # noqa: E402
 import model_run  # noqa: E402
 
 CODES = 256
+EDGES = (0.05e-9, 0.1e-9)      # ends of the PULSE edge range
 SWEEP_STEPS = 4                # duty points per LSB in the sweep
 HALVINGS = 5                   # bisections of each transition after it
 
@@ -62,12 +66,20 @@ def worst(values):
     return largest, [code for code, value in sorted(values.items()) if abs(value) >= largest - 1e-9]
 
 
+def worse_edge(summaries):
+    """The edge whose worst DNL is larger, from {edge: (largest, codes)}."""
+    if not summaries:
+        raise ValueError("no edges characterised")
+    return max(summaries, key=lambda edge: summaries[edge][0])
+
+
 # ------------------------------------------------------------------------------
 # Sweep
 # ------------------------------------------------------------------------------
 def locate(vvp, folder, parameters):
-    """Brackets of every transition: a sweep of SWEEP_STEPS points per LSB,
-    then HALVINGS bisections of each bracket."""
+    """Transition points and the codes never reached, from a sweep of
+    SWEEP_STEPS points per LSB and HALVINGS bisections of each bracket. The
+    sweep's records are returned too."""
     sweep = [step / (CODES * SWEEP_STEPS) for step in range(CODES * SWEEP_STEPS + 1)]
     records = model_run.run_model(vvp, folder, parameters, sweep, name="sweep")
     bounds = brackets(records)
@@ -83,37 +95,62 @@ def locate(vvp, folder, parameters):
                 key = min(codes, key=lambda duty: abs(duty - middle))
                 bounds[target] = (pair[0], middle) if codes[key] >= target else (middle, pair[1])
     missing = [target for target, pair in bounds.items() if pair is None]
-    return transitions(bounds), missing
+    return transitions(bounds), missing, records
+
+
+def write_tables(folder, label, points, values, records):
+    with open(folder / f"transitions_{label}.txt", "w") as table:
+        table.write("code transition_lsb dnl_lsb\n")
+        for code in range(1, CODES):
+            table.write(f"{code} {points[code]:.4f} {values.get(code, float('nan')):.4f}\n")
+    with open(folder / f"error_{label}.txt", "w") as table:
+        table.write("duty code plate_error_lsb\n")
+        for duty, code, _, plate, _ in records:
+            table.write(f"{duty:.8f} {code} {plate:.4f}\n")
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = pathlib.Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "build/model_linearity")).resolve()
+    results = {}
     try:
-        parameters, seconds = model_blocks.characterise(folder)
+        parameters, seconds = model_blocks.characterise(folder, EDGES)
         before = model_run.cpu_seconds()
         vvp = model_run.compile_model(folder / "model")
-        points, missing = locate(vvp, folder / "model", parameters)
-        values = dnl(points)
+        for edge in EDGES:
+            label = model_blocks.edge_label(edge)
+            points, missing, records = locate(vvp, folder / f"model_{label}", parameters[edge])
+            values = dnl(points)
+            write_tables(folder, label, points, values, records)
+            missing = len(missing) + sum(1 for value in values.values() if value <= -1 + 1e-9)
+            results[edge] = (*worst(values), missing, points)
         model_seconds = model_run.cpu_seconds() - before
     except (OSError, RuntimeError, ValueError) as error:
         print(f"Error: {error}")
         return 1
-    largest, codes = worst(values)
-    with open(folder / "transitions.txt", "w") as table:
-        table.write("code transition_lsb dnl_lsb\n")
-        for code in range(1, CODES):
-            table.write(f"{code} {points[code]:.4f} {values.get(code, float('nan')):.4f}\n")
+
+    edge = worse_edge(results)
+    largest, codes, _, _ = results[edge]
     print(f"dnl_lsb = {largest:.4f}")
     print(f"dnl_code = {codes[0]}")
     print(f"dnl_codes: {' '.join(map(str, codes))}")
-    print(f"missing_codes = {len(missing) + sum(1 for value in values.values() if value <= -1 + 1e-9)}")
-    print(f"transition_1_lsb = {points[1]:.4f}")
-    print(f"transition_255_lsb = {points[255]:.4f}")
-    print(f"charge_cpu_s = {seconds['charge_cpu_s']:.0f}")
+    print(f"dnl_edge_ns = {edge * 1e9:g}")
+    print(f"missing_codes = {max(result[2] for result in results.values())}")
+    for edge in EDGES:
+        label = model_blocks.edge_label(edge)
+        largest, codes, missing, points = results[edge]
+        print(f"dnl_{label}_lsb = {largest:.4f}")
+        print(f"dnl_{label}_code = {codes[0]}")
+        print(f"missing_codes_{label} = {missing}")
+        print(f"transition_1_{label}_lsb = {points[1]:.4f}")
+        print(f"transition_255_{label}_lsb = {points[255]:.4f}")
+
+    charge_seconds = seconds["charge_cpu_s"]
+    for edge in EDGES:
+        print(f"charge_{model_blocks.edge_label(edge)}_cpu_s = {charge_seconds[edge]:.0f}")
     print(f"comparator_cpu_s = {seconds['comparator_cpu_s']:.0f}")
     print(f"model_cpu_s = {model_seconds:.0f}")
-    print(f"cpu_s = {seconds['charge_cpu_s'] + seconds['comparator_cpu_s'] + model_seconds:.0f}")
+    print(f"cpu_s = {sum(charge_seconds.values()) + seconds['comparator_cpu_s'] + model_seconds:.0f}")
     return 0
 
 

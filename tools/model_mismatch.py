@@ -7,8 +7,10 @@
 Runs the block mismatch benches (mismatch_pulse, mismatch_comparator) for
 this sample, and comparator_hold for the preamplifier delay, feeds their
 figures to the model, and prints the worst |code - 256 P| over 6.25, 50 and
-93.75 % duty. Works in FOLDER ($SIGNOFF_DIR under signoff, one call a
-sample). Exits non-zero when a run or a reading fails.
+93.75 % duty. The sample's shrink of 0.1 ns pulses and gaps and of 25 ns
+pulses sets both ends of the model's transfer. Works in FOLDER ($SIGNOFF_DIR
+under signoff, one call a sample). Exits non-zero when a run or a reading
+fails.
 """
 import os
 import pathlib
@@ -50,7 +52,7 @@ def main(argv=None):
     seconds = {}
     try:
         text, seconds["pulse"] = model_blocks.run_deck("benches/mismatch_pulse.sp", folder / "mismatch_pulse")
-        pulse = chip_bench.figures(text, ["error_6_lsb", "error_50_lsb", "error_94_lsb"])
+        pulse = chip_bench.figures(text, ["error_50_lsb", *model_blocks.MISMATCH_FIGURES])
         text, seconds["comparator"] = model_blocks.run_deck("benches/mismatch_comparator.sp", folder / "mismatch_comparator")
         comparator = chip_bench.figures(text, ["offset_mv", "offset_lsb"])
         text, seconds["delay"] = model_blocks.run_deck("benches/comparator_hold.sp", folder / "comparator_hold")
@@ -72,6 +74,8 @@ def main(argv=None):
         print(f"code_{label} = {code}")
         print(f"comparator_error_{label}_lsb = {comparator_error:.4f}")
     print(f"pulse_error_50_lsb = {pulse['error_50_lsb']:.4f}")
+    for name in ("shrink_w0p1_ps", "shrink_g0p1_ps", "shrink_w25_ps"):
+        print(f"{name} = {pulse[name]:.2f}")
     print(f"threshold_lsb = {comparator['offset_lsb']:.4f}")
     print(f"mismatch_pulse_cpu_s = {seconds['pulse']:.0f}")
     print(f"mismatch_comparator_cpu_s = {seconds['comparator']:.0f}")
