@@ -16,12 +16,20 @@ all: setup gmid synth cosim model layout
 # ------------------------------------------------------------------------------
 # Set-up
 # ------------------------------------------------------------------------------
-# Every tool but pytest comes with the machine; a missing one stops the build.
+# The tools come with the machine, and a missing one stops the build. The
+# Python packages that the code imports are installed from PyPI when missing,
+# into whichever environment $(PYTHON) runs in.
+PYTHON_PACKAGES := pytest gdstk matplotlib
+
 setup:
-	@for tool in ngspice yosys iverilog signoff; do \
+	@for tool in ngspice yosys iverilog klayout signoff; do \
 	    command -v $$tool >/dev/null 2>&1 || { echo "Error: $$tool is not installed" >&2; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "Error: no ihp-sg13g2 kit under $(PDK_ROOT)" >&2; exit 1; }
-	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check pytest
+	@missing=""; for package in $(PYTHON_PACKAGES); do \
+	    $(PYTHON) -c "import $$package" 2>/dev/null || missing="$$missing $$package"; done; \
+	if [ -n "$$missing" ]; then \
+	    echo "pip install$$missing"; \
+	    PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install -q --disable-pip-version-check $$missing || exit 1; fi
 
 # ------------------------------------------------------------------------------
 # gm/ID tables and sizing
@@ -76,8 +84,7 @@ flow-image: flow
 # ------------------------------------------------------------------------------
 layout: build/layout/integrator_core.gds
 
-build/layout/integrator_core.gds: layout/integrator_core.py layout/pcells.py
-	@$(PYTHON) -c "import gdstk" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check gdstk
+build/layout/integrator_core.gds: layout/integrator_core.py layout/pcells.py | setup
 	$(PYTHON) layout/integrator_core.py --out $@
 
 # ------------------------------------------------------------------------------

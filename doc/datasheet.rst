@@ -156,11 +156,14 @@ logic passes its self-checking bench and the reset test with no failure, and
 the routed logic has no violation and a hold slack of 0.13 ns at the fast
 corner with a 5 % derate.
 
-7. Transfer curve
+7. Transfer error
 =================
 
-The transfer curve below shows the model's code against duty at the three
-corners, with the codes of the transistor-level conversions as dots.
+The plot below shows the conversion error at the plates against duty, in LSB
+with fractional resolution, at the three corners. The lines are the model's
+fine duty sweep, characterised from PULSE edges of 0.1 ns (solid) and 0.05 ns
+(dashed), and the dots are the transistor-level conversions. The code error
+limit of 2 LSB and the 0.5 LSB within which the code is exact are marked.
 
 .. image:: transfer.png
 

@@ -5,7 +5,7 @@
 """python3 doc/plots.py RUN_FOLDER --run "CI of commit abc1234" [--out doc]
 
 Reads the spec folder of a `signoff run` of signoff/pwdc.toml and writes the
-transfer curve, DNL, mismatch, wake-up and power-down plots of the datasheet.
+transfer error, DNL, mismatch, wake-up and power-down plots of the datasheet.
 Each plot names the run in its footnote. A missing or garbled file stops the script.
 """
 import argparse
@@ -17,6 +17,9 @@ import sys
 
 CORNERS = ["typical", "slow_cold", "fast_hot"]
 COLOURS = {"typical": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+EDGES = {"0p1ns": ("-", "0.1 ns"), "0p05ns": ("--", "0.05 ns")}     # model_linearity's PULSE edges
+ERROR_LIMIT_LSB = 2.0
+EXACT_CODE_LSB = 0.5
 
 
 # ------------------------------------------------------------------------------
@@ -38,6 +41,43 @@ def read_transitions(path):
     if len(codes) < 255:
         raise ValueError(f"{path}: {len(codes)} transitions, 255 expected")
     return codes, points, dnl
+
+
+def read_errors(path):
+    """Duty and plate error (LSB) of a model_linearity error table."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    if not lines or lines[0].split() != ["duty", "code", "plate_error_lsb"]:
+        raise ValueError(f"{path}: no error table")
+    duties, errors = [], []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != 3:
+            raise ValueError(f"{path}:{number}: {len(words)} values for 3 columns")
+        duty, error = float(words[0]), float(words[2])
+        if not (math.isfinite(duty) and math.isfinite(error)):
+            raise ValueError(f"{path}:{number}: not a number")
+        if duties and duty <= duties[-1]:
+            raise ValueError(f"{path}:{number}: duty does not rise")
+        duties.append(duty)
+        errors.append(error)
+    if len(duties) < 2:
+        raise ValueError(f"{path}: no sweep")
+    return duties, errors
+
+
+def conversion_errors(spec, corner):
+    """(duty, plate error in LSB) of every transistor conversion at the corner."""
+    folders = sorted((spec / "conversion").glob(f"{corner}_duty_*"))
+    if not folders:
+        raise ValueError(f"{spec / 'conversion'}: no conversion at {corner}")
+    points = []
+    for folder in folders:
+        try:
+            duty = float(folder.name.split("_duty_")[1])
+        except ValueError:
+            raise ValueError(f"{folder}: no duty in the folder name") from None
+        points.append((duty, read_figure(folder / "run.log", "plate_error_lsb")))
+    return sorted(points)
 
 
 def read_figure(path, name):
@@ -128,23 +168,33 @@ def footnote(figure, run):
 
 
 def transfer(spec, run, out, pyplot):
-    figure, axis = pyplot.subplots(figsize=(5.5, 3.6), dpi=110)
+    from matplotlib.lines import Line2D
+
+    figure, axis = pyplot.subplots(figsize=(6.5, 3.6), dpi=110)
     for corner in CORNERS:
-        codes, points, _ = read_transitions(spec / "model_linearity" / corner / "transitions.txt")
-        duty = [0.0] + [point / 256 for point in points] + [1.0]
-        steps = [0] + codes + [codes[-1]]
-        axis.step([100 * value for value in duty], steps, where="post", color=COLOURS[corner],
-                  linewidth=0.8, label=f"model, {corner}")
-        for folder in sorted((spec / "conversion").glob(f"{corner}_duty_*")):
-            fraction = float(folder.name.split("_duty_")[1])
-            axis.plot(100 * fraction, read_figure(folder / "run.log", "code"), "o", color=COLOURS[corner],
-                      markersize=4)
+        for label, (style, _) in EDGES.items():
+            duties, errors = read_errors(spec / "model_linearity" / corner / f"error_{label}.txt")
+            axis.plot([100 * duty for duty in duties], errors, style, color=COLOURS[corner], linewidth=0.7)
+        points = conversion_errors(spec, corner)
+        axis.plot([100 * duty for duty, _ in points], [error for _, error in points], "o", color=COLOURS[corner],
+                  markersize=4)
+    for level, style, width in ((ERROR_LIMIT_LSB, "-", 1.4), (EXACT_CODE_LSB, ":", 0.9)):
+        for sign in (1, -1):
+            axis.axhline(sign * level, color="black", linewidth=width, linestyle=style)
+
+    keys = [Line2D([], [], color=COLOURS[corner], linewidth=2, label=corner) for corner in CORNERS]
+    keys += [Line2D([], [], color="0.3", linestyle=style, linewidth=0.7, label=f"model, {words} edges")
+             for style, words in EDGES.values()]
+    keys += [Line2D([], [], color="0.3", marker="o", markersize=4, linestyle="none", label="transistors"),
+             Line2D([], [], color="black", linewidth=1.4, label=f"limit, {ERROR_LIMIT_LSB:g} LSB"),
+             Line2D([], [], color="black", linestyle=":", linewidth=0.9, label=f"exact code, {EXACT_CODE_LSB:g} LSB")]
+    axis.legend(handles=keys, fontsize=7, loc="upper left", bbox_to_anchor=(1.02, 1.0))
     axis.set_xlabel("duty P (%)")
-    axis.set_ylabel("code")
+    axis.set_ylabel("plate error (LSB)")
     axis.set_xlim(0, 100)
-    axis.set_ylim(0, 256)
+    low, high = axis.get_ylim()
+    axis.set_ylim(min(low, -1.25 * ERROR_LIMIT_LSB), max(high, 1.25 * ERROR_LIMIT_LSB))
     axis.grid(linewidth=0.3)
-    axis.legend(fontsize=7, title="lines: model, dots: transistors", title_fontsize=7)
     footnote(figure, run)
     figure.tight_layout()
     figure.savefig(out / "transfer.png")
@@ -153,8 +203,9 @@ def transfer(spec, run, out, pyplot):
 def dnl(spec, run, out, pyplot):
     figure, axis = pyplot.subplots(figsize=(5.5, 3.0), dpi=110)
     for corner in CORNERS:
-        codes, _, values = read_transitions(spec / "model_linearity" / corner / "transitions.txt")
-        axis.plot(codes, values, color=COLOURS[corner], linewidth=0.7, label=corner)
+        for label, (style, words) in EDGES.items():
+            codes, _, values = read_transitions(spec / "model_linearity" / corner / f"transitions_{label}.txt")
+            axis.plot(codes, values, style, color=COLOURS[corner], linewidth=0.7, label=f"{corner}, {words} edges")
     axis.axhline(0.5, color="0.3", linewidth=0.6, linestyle="--")
     axis.axhline(-0.5, color="0.3", linewidth=0.6, linestyle="--")
     axis.set_xlabel("code")

@@ -2,6 +2,7 @@
 # test_plots.py : readers of the datasheet plot script
 # ==============================================================================
 import pathlib
+import shutil
 import sys
 
 import pytest
@@ -102,3 +103,71 @@ def test_powerdown_plot_without_its_run_fails(tmp_path):
     from matplotlib import pyplot
     with pytest.raises(OSError):
         plots.powerdown(spec, "none", tmp_path, pyplot)
+
+
+# ------------------------------------------------------------------------------
+# Transfer error
+# ------------------------------------------------------------------------------
+SPEC = CASES / "plots_spec"
+
+
+def test_errors_known_answer():
+    duties, errors = plots.read_errors(SPEC / "model_linearity/fast_hot/error_0p1ns.txt")
+    assert duties == pytest.approx([0.0, 0.0625, 0.5, 0.9375, 1.0])
+    assert errors == pytest.approx([-0.10, -0.58, -0.30, -0.20, -0.05])
+
+
+def test_errors_garbled_or_missing(tmp_path):
+    header = "duty code plate_error_lsb\n"
+    cases = {
+        "header.txt": "duty plate_error_lsb code\n0 0 0.1\n0.5 128 0.2\n",
+        "short_row.txt": header + "0 0 0.1\n0.5 128\n",
+        "text.txt": header + "0 0 0.1\n0.5 128 low\n",
+        "nan.txt": header + "0 0 0.1\n0.5 128 nan\n",
+        "backwards.txt": header + "0.5 128 0.1\n0.25 64 0.2\n",
+        "one_row.txt": header + "0 0 0.1\n",
+        "empty.txt": "",
+    }
+    for name, text in cases.items():
+        path = tmp_path / name
+        path.write_text(text)
+        with pytest.raises(ValueError):
+            plots.read_errors(path)
+    with pytest.raises(OSError):
+        plots.read_errors(tmp_path / "absent.txt")
+
+
+def test_conversion_errors_keep_sign_and_duty():
+    assert plots.conversion_errors(SPEC, "typical") == [(0.0625, pytest.approx(0.31)), (0.5, pytest.approx(-0.42))]
+    assert plots.conversion_errors(SPEC, "fast_hot") == [(0.0625, pytest.approx(-0.58))]
+
+
+def test_conversion_errors_missing_fail(tmp_path):
+    with pytest.raises(ValueError, match="no conversion"):
+        plots.conversion_errors(SPEC, "slow_hot")
+    folder = tmp_path / "conversion" / "typical_duty_0.5"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("code = 128\ncode_error_lsb = 0\n")
+    with pytest.raises(ValueError, match="plate_error_lsb"):
+        plots.conversion_errors(tmp_path, "typical")
+
+
+def pyplot_agg():
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    return pyplot
+
+
+def test_transfer_plot_from_cases(tmp_path):
+    plots.transfer(SPEC, "test cases", tmp_path, pyplot_agg())
+    assert (tmp_path / "transfer.png").stat().st_size > 10000
+
+
+def test_transfer_plot_without_an_edge_fails(tmp_path):
+    spec = tmp_path / "spec"
+    shutil.copytree(SPEC, spec)
+    (spec / "model_linearity/slow_cold/error_0p05ns.txt").unlink()
+    with pytest.raises(OSError):
+        plots.transfer(spec, "test cases", tmp_path, pyplot_agg())
+    assert not (tmp_path / "transfer.png").exists()

@@ -300,8 +300,14 @@ machines and judges every row of the specification. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
 on the pending list in `signoff/pending`. The project also needs ngspice, Yosys
 with read_slang, Icarus Verilog, KLayout, Magic, netgen and the ihp-sg13g2 kit
-under `$PDK_ROOT`. pytest and gdstk are installed from PyPI by the first
-command that needs them.
+under `$PDK_ROOT`. `make setup`, which every build target runs first, stops
+when one of these tools is missing.
+
+The code imports three packages from PyPI: pytest, gdstk and matplotlib
+(which brings numpy). `make setup` installs each one that `python3` cannot
+import, with pip, into the environment that `python3` runs in, so a virtual
+environment first on `PATH` works too. `signoff` runs under its own
+interpreter, and the bench scripts need the standard library alone.
 
 One conversion at typical, at 50 % duty, which prints the code and its
 fractional error:
