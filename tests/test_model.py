@@ -166,6 +166,79 @@ def test_sweep_starting_above_zero_fails():
         model_linearity.brackets(records_of([(0.0, 3), (0.5, 128)]))
 
 
+def test_worse_edge_in_both_orders():
+    assert model_linearity.worse_edge({0.05e-9: (0.3, [1]), 0.1e-9: (0.6, [254])}) == 0.1e-9
+    assert model_linearity.worse_edge({0.05e-9: (0.6, [1]), 0.1e-9: (0.3, [254])}) == 0.05e-9
+    with pytest.raises(ValueError):
+        model_linearity.worse_edge({})
+
+
+def test_tables_known_answer(tmp_path):
+    points = {code: code - 0.5 for code in range(1, 256)}
+    points[2] = 1.8
+    values = model_linearity.dnl(points)
+    records = [(0.0, 0, 0, 0.1, 0.0), (0.5, 128, 0, -0.25, 0.0)]
+    model_linearity.write_tables(tmp_path, "0p05ns", points, values, records)
+    rows = (tmp_path / "transitions_0p05ns.txt").read_text().splitlines()
+    assert rows[0] == "code transition_lsb dnl_lsb"
+    assert rows[1:3] == ["1 0.5000 0.3000", "2 1.8000 -0.3000"]
+    assert (tmp_path / "error_0p05ns.txt").read_text().splitlines() == [
+        "duty code plate_error_lsb", "0.00000000 0 0.1000", "0.50000000 128 -0.2500"]
+
+
+# ------------------------------------------------------------------------------
+# Characterisation at both edges
+# ------------------------------------------------------------------------------
+def fake_runs(monkeypatch, printed_edges=None):
+    """Stand-ins for the charge and comparator decks; each charge run prints
+    its own edge (or the one given) and a runt shrink that follows it."""
+    charge = (CASES / "model_charge_log.txt").read_text()
+    calls = []
+
+    def run_deck(deck, folder, params=()):
+        calls.append((pathlib.Path(deck).name, pathlib.Path(folder).name, tuple(params)))
+        if deck.endswith("comparator_hold.sp"):
+            return "residual_mv = 0.2\ndelay_ns = 3.5\n", 2.0
+        edge = float(params[0].split("=")[1])
+        shown = printed_edges.get(edge, edge) if printed_edges else edge
+        text = charge.replace("width 0.1n shrink 1.00000E-10", f"width 0.1n shrink {2 * edge:.5E}")
+        return f"edge = {shown:.5E}\n" + text, 10.0 if edge < 0.075e-9 else 12.0
+
+    monkeypatch.setattr(model_blocks, "run_deck", run_deck)
+    return calls
+
+
+def test_characterise_runs_each_edge(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch)
+    parameters, seconds = model_blocks.characterise(tmp_path, (0.05e-9, 0.1e-9))
+    assert [call[1] for call in calls] == ["comparator_hold", "model_charge_0p05ns", "model_charge_0p1ns"]
+    assert [call[2] for call in calls[1:]] == [("edge=5e-11",), ("edge=1e-10",)]
+    assert "width 1.000000000e-10 1.000000000e-10" in parameters[0.05e-9]
+    assert "width 1.000000000e-10 2.000000000e-10" in parameters[0.1e-9]
+    assert "threshold 2.000000000e-04" in parameters[0.1e-9]
+    assert seconds == {"charge_cpu_s": {0.05e-9: 10.0, 0.1e-9: 12.0}, "comparator_cpu_s": 2.0}
+    assert (tmp_path / "model_parameters_0p05ns.txt").read_text() == parameters[0.05e-9]
+
+
+def test_characterise_refuses_a_run_at_another_edge(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, {0.05e-9: 0.1e-9})
+    with pytest.raises(ValueError, match="edges where"):
+        model_blocks.characterise(tmp_path, (0.05e-9, 0.1e-9))
+
+
+def test_characterise_without_an_edge_figure_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(model_blocks, "run_deck", lambda deck, folder, params=(): (
+        "residual_mv = 0.2\ndelay_ns = 3.5\n" if "comparator" in deck
+        else (CASES / "model_charge_log.txt").read_text(), 1.0))
+    with pytest.raises(ValueError, match="edge was not measured"):
+        model_blocks.characterise(tmp_path)
+
+
+def test_edge_label():
+    assert model_blocks.edge_label(0.05e-9) == "0p05ns"
+    assert model_blocks.edge_label(0.1e-9) == "0p1ns"
+
+
 def test_code_error_picks_worst_in_both_orders():
     assert model_mismatch.code_error(records_of([(0.0625, 17), (0.5, 126)])) == (2.0, 0.5)
     assert model_mismatch.code_error(records_of([(0.0625, 14), (0.5, 129)])) == (2.0, 0.0625)
