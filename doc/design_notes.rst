@@ -683,3 +683,14 @@ models.
    clock pins: the logic window of ``chip`` at typical reads 15.7 uW against
    11.0 uW before.
 
+
+11. Set-up
+==========
+
+11.1 Plot tests stopped without matplotlib
+   On a machine without matplotlib ``.ci/run`` stopped in pytest at
+   ``tests/test_plots.py`` with ModuleNotFoundError, so the sign-off never
+   started. ``make setup`` installed pytest alone, and the layout target
+   installed gdstk for itself. ``make setup`` now installs every package
+   that the code imports (pytest, gdstk and matplotlib) when ``python3``
+   cannot import it, and the layout target waits for it.
