@@ -649,6 +649,17 @@ models.
    evenly, so DNL at typical fell to 0.30 LSB while code 1 moved by 1.82 LSB.
    The planted fault is an input device of the pulse buffer drawn 50 um wide,
    which gives a DNL of 0.70 LSB at typical.
+9.5 Open: DNL at both ends of the PULSE edge range
+   ``model_linearity`` characterises the pulse charge from PULSE edges of
+   0.05 and 0.1 ns and gives the worse DNL of the two. A ``signoff sim`` at
+   typical on the extracted core (commit 996806c) read 0.516 LSB with
+   0.05 ns edges and 0.523 LSB with 0.1 ns edges, both at code 1, so the row
+   stays open at typical whichever edge the source has. The sharper edge
+   passes more of a 0.125 ns pulse (shrink 65 ps against 114 ps) and adds
+   less charge in a 0.15 ns gap (-61 ps against -82 ps). A 0.1 ns pulse
+   delivers nothing at either edge (shrink 100 and 104 ps). The other
+   corners have not been run with both edges.
+
 
 10. Logic bench and timer
 =========================
