@@ -300,8 +300,8 @@ machines and judges every row of the specification. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
 on the pending list in `signoff/pending`. The project also needs ngspice, Yosys
 with read_slang, Icarus Verilog, KLayout, Magic, netgen and the ihp-sg13g2 kit
-under `$PDK_ROOT`. `make setup`, which every build target runs first, stops
-when one of these tools is missing.
+under `$PDK_ROOT`. `make setup` stops when one of these tools is missing. It
+runs first in `make all`, on which every command below depends.
 
 The code imports three packages from PyPI: pytest, gdstk and matplotlib
 (which brings numpy). `make setup` installs each one that `python3` cannot
