@@ -80,6 +80,17 @@ def test_mismatch_points_missing_or_garbled_fail(name):
         model_blocks.mismatch_points(dict(figures, **{name: float("nan")}))
 
 
+def test_sample_parameters_carry_both_ends():
+    figures = {"error_6_lsb": 0.0, "error_50_lsb": 0.0, "error_94_lsb": 0.0,
+               "shrink_w0p1_ps": 103.0, "shrink_g0p1_ps": -95.0, "shrink_w25_ps": -15.5}
+    lines = model_mismatch.sample_parameters(figures, {"offset_mv": -0.2}, 3.2).splitlines()
+    assert "width 1.000000000e-10 1.030000000e-10" in lines
+    assert "gap 1.000000000e-10 -9.500000000e-11" in lines
+    assert "width 2.500000000e-08 -1.550000000e-11" in lines
+    assert "shrink_far -1.550000000e-11" in lines
+    assert "threshold -2.000000000e-04" in lines
+
+
 def test_conversions_known_answer():
     records = model_run.conversions((CASES / "model_log.txt").read_text(), [0.0625, 0.5, 0.9375])
     assert records[1] == (0.5, 129, 0, 0.62, 0.65)
