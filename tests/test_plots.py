@@ -171,3 +171,17 @@ def test_transfer_plot_without_an_edge_fails(tmp_path):
     with pytest.raises(OSError):
         plots.transfer(spec, "test cases", tmp_path, pyplot_agg())
     assert not (tmp_path / "transfer.png").exists()
+
+
+def test_dnl_plot_reads_both_edges(tmp_path):
+    spec = tmp_path / "spec"
+    for corner in plots.CORNERS:
+        folder = spec / "model_linearity" / corner
+        folder.mkdir(parents=True)
+        for label in plots.EDGES:
+            shutil.copy(CASES / "plots_transitions.txt", folder / f"transitions_{label}.txt")
+    plots.dnl(spec, "test cases", tmp_path, pyplot_agg())
+    assert (tmp_path / "dnl.png").exists()
+    (spec / "model_linearity/fast_hot/transitions_0p05ns.txt").unlink()
+    with pytest.raises(OSError):
+        plots.dnl(spec, "test cases", tmp_path, pyplot_agg())
