@@ -5,14 +5,14 @@
 
 * The circuit of pulse_charge: the IP's driver, sink, VCM buffer and bias
 * mirror, and a copy of the steering pair feeding S of the core through an
-* ammeter. Each width or gap runs as its own transient at 20 MHz from source
-* edges of {edge} (0.1 ns unless set) through 1 kOhm. Four pulses settle the
-* rails and the next four are integrated. The shrink is the width less the
-* charge over the continuous current. Widths of 0.1 to 5 ns run with long
-* gaps, gaps of 0.1 to 5 ns with long pulses, and the 25 ns pulse gives the
-* shrink far from both. Below 0.3 ns the points are 25 to 50 ps apart,
-* because the charge of a runt pulse steps within one LSB of width
-* (0.195 ns) and the model interpolates linearly.
+* ammeter. Each width or gap runs as its own transient at 20 MHz through
+* 1 kOhm, with source edges of the parameter edge (0.1 ns unless set). Four
+* pulses settle the rails and the next four are integrated. The shrink is the
+* width less the charge over the continuous current. Widths of 0.1 to 5 ns
+* run with long gaps, gaps of 0.1 to 5 ns with long pulses, and the 25 ns
+* pulse gives the shrink far from both. Below 0.3 ns the points are 25 to
+* 50 ps apart, because the charge of a runt pulse steps within one LSB of
+* width (0.195 ns) and the model interpolates linearly.
 *
 * The leakage run holds PULSE low, so the copy's S device is off as in the
 * gaps of the window, and its drain current is read against the continuous
@@ -48,12 +48,12 @@ Cw_vcm vcm 0 0.5p
 Vpul  pulse_src 0 pulse(0 {vdd} 20n {edge} {edge} 0.9n 50n)
 Rpul  pulse_src pulse 1k
 Vwin  window 0 {vdd}
-
-* The control block cannot read a parameter, so the edge is read as a voltage.
-Vedge edge_time 0 {edge}
 XDRV  VDDA 0 pulse window 0 steer steer_b vcm ib_drv 0 steering_driver
 XSINK VDDA 0 tail dump vcm ib_steer 0 steering_cell
 Cw_dump dump 0 20f
+
+* The control block cannot read a parameter, so the edge is read as a voltage.
+Vedge edge_time 0 {edge}
 
 * Copy of the steering pair, sharing one source diffusion as in the core
 XP1   s_pair steer   tail 0 sg13_lv_nmos w={pair_w} l={pair_l} ng=1 ad={pair_ad} as={pair_as} pd={pair_pd} ps={pair_ps}

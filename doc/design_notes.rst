@@ -651,14 +651,24 @@ models.
    which gives a DNL of 0.70 LSB at typical.
 9.5 Open: DNL at both ends of the PULSE edge range
    ``model_linearity`` characterises the pulse charge from PULSE edges of
-   0.05 and 0.1 ns and gives the worse DNL of the two. A ``signoff sim`` at
-   typical on the extracted core (commit 996806c) read 0.516 LSB with
-   0.05 ns edges and 0.523 LSB with 0.1 ns edges, both at code 1, so the row
-   stays open at typical whichever edge the source has. The sharper edge
-   passes more of a 0.125 ns pulse (shrink 65 ps against 114 ps) and adds
-   less charge in a 0.15 ns gap (-61 ps against -82 ps). A 0.1 ns pulse
-   delivers nothing at either edge (shrink 100 and 104 ps). The other
-   corners have not been run with both edges.
+   0.05 and 0.1 ns and gives the worse DNL of the two. ``signoff sim`` runs
+   at each corner on the extracted core (commit 996806c) read the DNL below,
+   always at code 1, so the row stays open at typical and slow_cold
+   whichever edge the source has.
+
+   =========  ==============  =============
+   Corner     0.05 ns edges   0.1 ns edges
+   =========  ==============  =============
+   typical    0.516 LSB       0.523 LSB
+   slow_cold  0.789 LSB       0.789 LSB
+   fast_hot   0.102 LSB       0.109 LSB
+   =========  ==============  =============
+
+   The sharper edge mostly moves the runt points. At typical it passes more
+   of a 0.125 ns pulse (shrink 65 ps against 114 ps), and at slow_cold the
+   onset of a 0.175 ns pulse (111 ps against 166 ps). A 0.1 ns pulse
+   delivers nothing at either edge at typical and slow_cold (shrink 97 to
+   104 ps).
 
 
 10. Logic bench and timer

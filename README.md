@@ -251,7 +251,7 @@ These runs were made once, at the corners named, and are not repeated by CI.
 | leakage into S, extracted core held in orientation A at fast_hot | 0.65 nA (design notes 4.18) |
 | `powerdown_entry` with PD halfway through Integrate, `signoff sim` at the three corners, extracted core | VDDA current 0.012, 0.005 and 0.88 uA after 2 us, settled within 0.1 us, no output away from its power-down level, about 10 CPU-minutes each (design notes 6.7) |
 | `model_linearity` at typical with `model_charge` sampling the runt region every 25 ps, `signoff sim` | DNL 0.52 LSB at code 1 (design notes 3.14) |
-| `model_linearity` at typical from PULSE edges of 0.05 and 0.1 ns, `signoff sim`, extracted core (commit 996806c) | DNL 0.516 LSB at code 1 with 0.05 ns edges and 0.523 LSB at code 1 with 0.1 ns; `model_charge` took 191 and 177 s of CPU, the model's two sweeps 151 s, 527 s in all (design notes 9.5) |
+| `model_linearity` from PULSE edges of 0.05 and 0.1 ns, `signoff sim` at each corner, extracted core (commit 996806c) | DNL at code 1 of 0.516 and 0.523 LSB at typical, 0.789 and 0.789 LSB at slow_cold, 0.102 and 0.109 LSB at fast_hot; `model_charge` took 171 to 205 s of CPU an edge (191 and 177 s at typical), and a whole run 497 to 527 s (design notes 9.5) |
 | `model_mismatch` at typical, samples 1 and 2 (`--samples 2`, the fewest `signoff sim` takes), extracted core (commit 4d51d43) | code error 0 in both; shrink of a 0.1 ns pulse 102.8 and 103.2 ps, of a 0.1 ns gap -98.1 and -95.1 ps, of a 25 ns pulse -15.2 and -15.5 ps; 94 and 103 s of CPU a sample, of which `mismatch_pulse` 60 and 69 s |
 | four steering driver variants at slow_cold, scratch decks of the `model_charge` circuit | none passed a 0.15 ns pulse with the gain of longer ones (design notes 3.14) |
 | comparator with power-down switches to VB and a 5.6 uA VB string (not kept), `signoff sim` one corner each | `wakeup` 0.80 us at slow_cold, `comparator_hold` 0.118 mV at fast_hot, `powerdown` 1.65 uA at fast_hot, sample 22 of 30 of `mismatch_comparator` at typical stopped (design notes 2.13) |
