@@ -68,6 +68,10 @@ cl6 code6 0 20f
 cl7 code7 0 20f
 clv valid 0 20f
 
+* Only the vectors that the measurements read
+.save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
++     v(deint) v(xcore.az) v(xcore.cap_n) v(xcore.cap_p) v(xcore.xcmp.gp) v(xcore.xcmp.gn)
+
 .tran 0.5n {tstop} 0 {tmax}
 .csparam vdd={vdd}
 .csparam duty={duty}
