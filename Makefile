@@ -98,22 +98,26 @@ chip-wake: all
 	$(PYTHON) tools/chip_wake.py build/chip_wake
 
 
-# Codes 1, 2, 254 and 255 at slow_cold from 0.1 ns pulse edges, two runs at a
-# time with make -j2. Each run's summary, a failure too, goes into
-# doc/end_codes.txt under the commit. A code left out with make -o is
+# Codes 1, 2, 254 and 255 at each corner from 0.1 ns pulse edges, four runs
+# at a time with make -j4. Each run's summary, a failure too, goes into
+# doc/end_codes.txt under the commit. A run left out with make -o is
 # recorded as not run.
-END_CODES := 1 2 254 255
+END_CODES   := 1 2 254 255
+END_CORNERS := typical slow_cold fast_hot
+END_RUNS    := $(foreach corner,$(END_CORNERS),$(foreach code,$(END_CODES),$(corner)_code_$(code)))
 
-end-codes: all $(foreach code,$(END_CODES),build/end_codes/code_$(code).txt)
-	{ echo "End-code conversions at slow_cold, 0.1 ns pulse edges, integrator core from its layout where one is built"; \
-	  echo "Commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches || echo ' with local changes'), make end-codes"; \
-	  for code in $(END_CODES); do echo; echo "code $$code, duty $$code/256:"; \
-	    if [ -f build/end_codes/code_$$code.txt ]; then cat build/end_codes/code_$$code.txt; else echo "not run"; fi; done; } > doc/end_codes.txt
+end-codes: all $(foreach run,$(END_RUNS),build/end_codes/$(run).txt)
+	{ echo "End-code conversions, 0.1 ns pulse edges, integrator core from its layout where one is built"; \
+	  echo "Commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches tools || echo ' with local changes'), make end-codes"; \
+	  for corner in $(END_CORNERS); do for code in $(END_CODES); do echo; echo "$$corner, code $$code, duty $$code/256:"; \
+	    if [ -f build/end_codes/$${corner}_code_$$code.txt ]; then cat build/end_codes/$${corner}_code_$$code.txt; \
+	    else echo "not run"; fi; done; done; } > doc/end_codes.txt
 
-build/end_codes/code_%.txt:
+build/end_codes/%.txt:
 	mkdir -p build/end_codes
-	signoff sim signoff/pwdc.toml conversion --corner slow_cold --at duty=$$($(PYTHON) -c "print($*/256)") --at edge=0.1n \
-	    --out build/end_codes/run_$* > $@.log 2>&1; echo "exit status $$?, ended $$(date -u '+%Y-%m-%d %H:%M UTC')" >> $@.log; mv $@.log $@
+	signoff sim signoff/pwdc.toml conversion --corner $(word 1,$(subst _code_, ,$*)) \
+	    --at duty=$$($(PYTHON) -c "print($(word 2,$(subst _code_, ,$*))/256)") --at edge=0.1n \
+	    --out build/end_codes/$* > $@.log 2>&1; echo "exit status $$?, ended $$(date -u '+%Y-%m-%d %H:%M UTC')" >> $@.log; mv $@.log $@
 
 # Every configuration in signoff/ but the locked limits, on eight workers.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

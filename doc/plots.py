@@ -137,7 +137,7 @@ def transfer(spec, run, out, pyplot):
                   linewidth=0.8, label=f"model, {corner}")
         for folder in sorted((spec / "conversion").glob(f"{corner}_duty_*")):
             fraction = float(folder.name.split("_duty_")[1])
-            axis.plot(100 * fraction, read_figure(folder / "run.log", "code"), "o", color=COLOURS[corner],
+            axis.plot(100 * fraction, read_figure(folder / "command.log", "code"), "o", color=COLOURS[corner],
                       markersize=4)
     axis.set_xlabel("duty P (%)")
     axis.set_ylabel("code")

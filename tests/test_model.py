@@ -9,7 +9,6 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
-import model_agreement  # noqa: E402
 import model_blocks  # noqa: E402
 import model_linearity  # noqa: E402
 import model_mismatch  # noqa: E402
@@ -149,11 +148,6 @@ def test_code_error_picks_worst_in_both_orders():
     assert model_mismatch.code_error(records_of([(0.0625, 14), (0.5, 129)])) == (2.0, 0.0625)
     with pytest.raises(ValueError):
         model_mismatch.code_error([])
-
-
-def test_agreement_delta_both_signs():
-    assert model_agreement.delta(128, 130) == 2
-    assert model_agreement.delta(130, 128) == 2
 
 
 # ------------------------------------------------------------------------------

@@ -2,6 +2,11 @@
 # ==============================================================================
 # model_blocks.py : block runs that set the model's figures
 # ==============================================================================
+"""python3 tools/model_blocks.py FOLDER
+
+Runs the charge and comparator benches at the corner in FOLDER, writes
+FOLDER/model_parameters.txt and prints the CPU seconds of each run.
+"""
 import math
 import pathlib
 import re
@@ -87,3 +92,22 @@ def characterise(folder):
     parameters = model_run.parameter_text(figures, widths, gaps)
     (folder / "model_parameters.txt").write_text(parameters)
     return parameters, {"charge_cpu_s": charge_seconds, "comparator_cpu_s": comparator_seconds}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print(__doc__)
+        return 2
+    try:
+        _, seconds = characterise(argv[0])
+    except (OSError, RuntimeError, ValueError) as error:
+        print(f"Error: {error}")
+        return 1
+    for name, value in seconds.items():
+        print(f"{name} = {value:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
