@@ -48,6 +48,17 @@ def read_figure(path, name):
     return float(match.group(1))
 
 
+def conversion_codes(spec, corner):
+    """(duty, code) of each transistor conversion at the corner, from the
+    conversion bench's folders in duty order."""
+    codes = []
+    for folder in (spec / "conversion").glob(f"{corner}_duty_*"):
+        codes.append((float(folder.name.split("_duty_")[1]), read_figure(folder / "command.log", "code")))
+    if not codes:
+        raise ValueError(f"{spec / 'conversion'}: no conversion at {corner}")
+    return sorted(codes)
+
+
 def read_waveform(path):
     """Time and value columns of a wrdata file with a header line."""
     times, values = [], []
@@ -135,10 +146,8 @@ def transfer(spec, run, out, pyplot):
         steps = [0] + codes + [codes[-1]]
         axis.step([100 * value for value in duty], steps, where="post", color=COLOURS[corner],
                   linewidth=0.8, label=f"model, {corner}")
-        for folder in sorted((spec / "conversion").glob(f"{corner}_duty_*")):
-            fraction = float(folder.name.split("_duty_")[1])
-            axis.plot(100 * fraction, read_figure(folder / "command.log", "code"), "o", color=COLOURS[corner],
-                      markersize=4)
+        for fraction, code in conversion_codes(spec, corner):
+            axis.plot(100 * fraction, code, "o", color=COLOURS[corner], markersize=4)
     axis.set_xlabel("duty P (%)")
     axis.set_ylabel("code")
     axis.set_xlim(0, 100)

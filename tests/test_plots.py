@@ -41,6 +41,28 @@ def test_figure_reads_its_own_name(tmp_path):
         plots.read_figure(log, "threshold_lsb")
 
 
+def conversion_folder(spec, name, text):
+    folder = spec / "conversion" / name
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+
+
+def test_conversion_codes_in_duty_order(tmp_path):
+    conversion_folder(tmp_path, "typical_duty_0.9375", "code = 241\nmodel_code = 240\n")
+    conversion_folder(tmp_path, "typical_duty_0.0625", "code = 15\n")
+    conversion_folder(tmp_path, "fast_hot_duty_0.5", "code = 128\n")
+    assert plots.conversion_codes(tmp_path, "typical") == [(0.0625, 15), (0.9375, 241)]
+    assert plots.conversion_codes(tmp_path, "fast_hot") == [(0.5, 128)]
+
+
+def test_conversion_codes_missing_or_garbled(tmp_path):
+    with pytest.raises(ValueError):
+        plots.conversion_codes(tmp_path, "typical")
+    conversion_folder(tmp_path, "typical_duty_0.5", "code_error_lsb = 1\n")
+    with pytest.raises(ValueError):
+        plots.conversion_codes(tmp_path, "typical")
+
+
 def test_missing_run_folder_fails(tmp_path):
     assert plots.main([str(tmp_path), "--run", "none"]) == 1
 
