@@ -153,7 +153,7 @@ def main(argv=None):
     print(f"model_comparator_error_lsb = {model_comparator:.4f}")
     print(f"charge_cpu_s = {seconds['charge_cpu_s']:.0f}")
     print(f"comparator_cpu_s = {seconds['comparator_cpu_s']:.0f}")
-    print(f"model_cpu_s = {model_seconds:.0f}")
+    print(f"model_cpu_s = {model_seconds:.1f}")
     print(f"cpu_s = {conversion_seconds + seconds['charge_cpu_s'] + seconds['comparator_cpu_s'] + model_seconds:.0f}")
     return 0
 

@@ -304,7 +304,7 @@ under `$PDK_ROOT`. pytest and gdstk are installed from PyPI by the first
 command that needs them.
 
 One conversion at typical, at 50 % duty, which prints the code and its
-fractional error:
+fractional error, and the model's code and errors at the same duty:
 
     make conversion
 
@@ -320,7 +320,7 @@ These runs are kept out of CI, and their results are recorded in section 3.
 | `make layout` | draws the integrator core into `build/layout/integrator_core.gds` |
 | `make chip` | one whole conversion at typical with the logic as transistors |
 | `make chip-wake` | the three wake-up runs of `chip_wake`, outside the sign-off |
-| `make -j2 end-codes` | codes 1, 2, 254 and 255 at slow_cold with 0.1 ns edges, into `doc/end_codes.txt` |
+| `make -j4 end-codes` | codes 1, 2, 254 and 255 at typical, slow_cold and fast_hot with 0.1 ns edges, into `doc/end_codes.txt` |
 | `make flow` | the stock ORFS flow of the logic into `build/flow`, timed at the slow and fast corners |
 | `make flow-image` | the routed logic's view, `doc/logic_routed.png`, from that run |
 | `make crossed` | the short benches at the crossed corners of `runs/crossed.toml` |
@@ -342,7 +342,7 @@ The sources are arranged as follows.
 | `rtl/` | `pwdc_control.sv`, the synthesisable control logic |
 | `synth/` | Yosys script; `tools/netlist_spice.py` turns its netlist into SPICE |
 | `benches/` | ngspice testbenches and the measurement includes |
-| `tools/` | settling reader, the chip and chip_wake runners, the model's benches, the logic bench and reset test runners, and the flow's report reader |
+| `tools/` | settling reader, the conversion, chip and chip_wake runners, the model's benches, the logic bench and reset test runners, and the flow's report reader |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `runs/` | configuration of the crossed-corner runs |
 | `tests/` | pytest tests, the logic testbenches (`tests/logic/`), planted faults and test inputs |
