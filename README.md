@@ -200,13 +200,26 @@ the same corner, 25 to 50 ps apart below 0.3 ns. Leakage into S acts with the or
 de-integration removes (I + I_leak) per unit time, and at strobe j the
 comparator reads the charge at t_j less its delay against C times its
 threshold, both from `comparator_hold`. Each model bench characterises what it
-needs itself. The table below gives the figures of the CI run.
+needs itself. The model is compared with the transistors inside `conversion`
+at 50 %, whose block runs go beside the transistor conversion as a second
+process, and the model converts the same duty after it. In the CI run below
+the comparison was still the separate bench `model_agreement`, which
+converted 50 % on transistors a second time. The table below gives the
+figures of that run.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | model code at 50 % / transistor code | 128 / 128 | 128 / 129 | 128 / 128 |
 | DNL, worst (LSB), at code | 0.52, 1 | 0.79, 1 | 0.11, 1 |
 | CPU of model_agreement (s) | 2155 | 2193 | 2232 |
+
+A `signoff sim` of the merged bench at typical and 50 % (commit 303e41a,
+integrator core extracted) read 128 from both the model and the transistors.
+The plate and comparator errors were 0.18 and 0.21 LSB in the model and
+0.16 and 0.17 LSB on transistors. The bench used 991 s of CPU in 858 s of
+wall time, of which 829 s went to the transistor conversion, 157 s to
+`model_charge` and 5 s to `comparator_hold` beside it, and under 1 s to the
+model.
 
 Over 30 mismatch samples at typical the worst code error over 6.25, 50 and
 93.75 % was 0 in 20 samples and 1 in 10.
