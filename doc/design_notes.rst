@@ -153,6 +153,21 @@ models.
    typical stopped with a time step too small, while the same seed ends with
    the 400 kohm string, and a stopped sample fails the mismatch row.
 
+2.14 Open: comparator held low after power-down at slow_cold
+   Started from a power-down state with GP, GN, G2P and G2N at 0.03 to
+   0.07 V and the switched rail at 0.35 V, ``conversion`` at slow_cold read
+   code 0 at 6.25, 50 and 93.75 % under trapezoidal integration (note 6.9),
+   and at 6.25 % under gear with that state set by .ic in a scratch deck.
+   Short scratch runs from both states showed the bias, VCM and integrator
+   at the same levels 0.7 us after PD release, and the plates integrating
+   alike. GP and GN, however, rose only to 0.15 V and stayed there through
+   auto-zero (0.65 V from the state of the CI runs), KP and KN sat together
+   at 0.118 V, and the comparator decided at the first strobe. In note 2.13
+   VB recovered within several us from held nodes at 0.07 V, but here the
+   comparator had not recovered by its first strobe, 28 us after release.
+   ``wakeup`` reads the integrator alone and cannot show it. Open: the
+   power-down switches of note 2.13 were not tried against this state.
+
 3. Bias, VCM and steering
 =========================
 
@@ -555,6 +570,23 @@ models.
    The first ``last_rise`` in ``doc/plots.py`` passed a voltage level to a
    helper that expects a time, and its known-answer test failed. The
    crossing is now computed in the function itself.
+
+6.9 Trapezoidal integration of the conversion
+   ``conversion`` ran with ``method=trap`` in place of gear (KLU kept) at
+   the three corners and 6.25, 50 and 93.75 %, from a scratch copy of the
+   configuration with the deck of commit 64c1c0e. Every slow_cold point read
+   code 0. The operating point fails at slow_cold under either method and
+   ngspice falls back on a transient one, which under trap left the
+   comparator's held nodes near 0.07 V and under gear near 1.08 V (note
+   2.14). At typical and 6.25 % the plate and comparator errors moved by
+   0.030 LSB against gear on the same machine (-0.079 and -0.069 LSB
+   against -0.049 and -0.039 LSB), and at slow_cold and 6.25 %, started
+   from the gear run's power-down state, by 0.033 LSB. The other points at
+   typical and fast_hot kept their codes and moved by at most 0.019 LSB
+   against the CI run of 6490519, whose figures are rounded to 0.01 LSB.
+   Gear therefore stays. Where trap ran
+   normally it used 20 to 37 % less CPU (661 s against 829 s at typical and
+   50 %, 403 s against 635 s at typical and 6.25 %).
 
 
 7. Layout of the integrator core
