@@ -266,6 +266,8 @@ These runs were made once, at the corners named, and are not repeated by CI.
 | `model_linearity` at typical with `model_charge` sampling the runt region every 25 ps, `signoff sim` | DNL 0.52 LSB at code 1 (design notes 3.14) |
 | four steering driver variants at slow_cold, scratch decks of the `model_charge` circuit | none passed a 0.15 ns pulse with the gain of longer ones (design notes 3.14) |
 | comparator with power-down switches to VB and a 5.6 uA VB string (not kept), `signoff sim` one corner each | `wakeup` 0.80 us at slow_cold, `comparator_hold` 0.118 mV at fast_hot, `powerdown` 1.65 uA at fast_hot, sample 22 of 30 of `mismatch_comparator` at typical stopped (design notes 2.13) |
+| `conversion` with trapezoidal integration, `signoff sim` at the three corners and 6.25, 50 and 93.75 %, deck of commit 64c1c0e | code 0 at every slow_cold point, and 0.03 LSB away from gear at typical and 6.25 %, so gear is kept (design notes 6.9) |
+| `conversion` at slow_cold and 6.25 %, gear, from that run's power-down state set by .ic (scratch deck) | code 0, with the comparator inputs held at 0.15 V through auto-zero (design notes 2.14) |
 
 The crossed corners combine the specification's ranges in ways the locked
 corners do not: slow_hot (ss, 1.08 V, 125 C, res wcs, MIM bcs), fast_cold_low
@@ -305,6 +307,15 @@ conversions does not help: a run at typical and 6.25 % with a 5 ns cap had
 used 951 s of CPU without ending, against 1,063 s for the whole conversion
 with 2 ns (design notes 6.4), because the pulse and clock edges set the time
 points. It was stopped there.
+
+Since that run the 50 % conversion runs once a corner. The comparison with
+the model moved into `conversion`, whose block runs go beside the transistor
+conversion as a second process. At typical the merged bench used 991 s of
+CPU and 858 s of wall time in a `signoff sim` (section 3.4), where the CI
+run spent 2,155 s in `model_agreement` on top of the conversion's own 50 %
+run. Trapezoidal integration would cut a conversion's CPU by 20 to 37 %,
+but it moved the figures and is not used (design notes 6.9). The whole CI
+was not run again after these changes.
 
 ## 4 Getting started
 
