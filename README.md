@@ -255,7 +255,7 @@ These runs were made once, at the corners named, and are not repeated by CI.
 |---|---|
 | `make chip`, typical, logic as transistors | stopped with a time step too small at 30.30 us, at the strobe edge before VALID, after about 7,100 s of CPU (235 s per simulated us); no code or power |
 | first 2 us of `chip.sp` at default tolerances | 469 s of CPU |
-| `make end-codes`, slow_cold, 0.1 ns edges, extracted core (commit e083fa6, before the rate timer, with the analog netlists of f0bb138) | code 1 reads 1, code 2 reads 3, code 254 reads 254, code 255 reads 255 with a plate error of 1.79 LSB (`doc/end_codes.txt`) |
+| `make -j4 end-codes`, typical, slow_cold and fast_hot, 0.1 ns edges, extracted core (commit c06cccd) | codes 1, 2, 254 and 255 read 1, 2, 254 and 255 at typical and fast_hot, and 1, 3, 254 and 255 at slow_cold, where code 255 has a plate error of 1.79 LSB as in the slow_cold run of commit e083fa6 (`doc/end_codes.txt`) |
 | `make end-codes` with switches onto S as NMOS alone (design notes 4.18, not kept) | every code read 0: the comparator's replica level VB collapsed at PD release |
 | `make crossed`, schematic core, netlists as in commit 432e91f (comparator_noise and loops_ac run again once their benches followed the rebuilt comparator) | every row met at slow_hot, fast_cold_low, slow_fast_passives and fast_slow_passives (table below) |
 | `mismatch_pulse`, typical, 30 samples, schematic core (commit 794eb96) | error over 512 pulses, sigma 0.17, 0.18 and 0.17 LSB at 6.25, 50 and 93.75 % |
