@@ -76,7 +76,7 @@ def conversion_errors(spec, corner):
             duty = float(folder.name.split("_duty_")[1])
         except ValueError:
             raise ValueError(f"{folder}: no duty in the folder name") from None
-        points.append((duty, read_figure(folder / "run.log", "plate_error_lsb")))
+        points.append((duty, read_figure(folder / "command.log", "plate_error_lsb")))
     return sorted(points)
 
 
@@ -86,6 +86,7 @@ def read_figure(path, name):
     if not match:
         raise ValueError(f"{path}: no {name}")
     return float(match.group(1))
+
 
 
 def read_waveform(path):

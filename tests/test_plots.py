@@ -42,6 +42,12 @@ def test_figure_reads_its_own_name(tmp_path):
         plots.read_figure(log, "threshold_lsb")
 
 
+def conversion_folder(spec, name, text):
+    folder = spec / "conversion" / name
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+
+
 def test_missing_run_folder_fails(tmp_path):
     assert plots.main([str(tmp_path), "--run", "none"]) == 1
 
@@ -145,9 +151,7 @@ def test_conversion_errors_keep_sign_and_duty():
 def test_conversion_errors_missing_fail(tmp_path):
     with pytest.raises(ValueError, match="no conversion"):
         plots.conversion_errors(SPEC, "slow_hot")
-    folder = tmp_path / "conversion" / "typical_duty_0.5"
-    folder.mkdir(parents=True)
-    (folder / "run.log").write_text("code = 128\ncode_error_lsb = 0\n")
+    conversion_folder(tmp_path, "typical_duty_0.5", "code = 128\ncode_error_lsb = 0\n")
     with pytest.raises(ValueError, match="plate_error_lsb"):
         plots.conversion_errors(tmp_path, "typical")
 

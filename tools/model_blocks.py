@@ -2,6 +2,12 @@
 # ==============================================================================
 # model_blocks.py : block runs that set the model's figures
 # ==============================================================================
+"""python3 tools/model_blocks.py FOLDER
+
+Runs the charge bench at 0.1 ns source edges and the comparator bench at the
+corner in FOLDER, writes FOLDER/model_parameters.txt and prints the CPU
+seconds of each run.
+"""
 import math
 import pathlib
 import re
@@ -120,3 +126,24 @@ def characterise(folder, edges=(EDGE,)):
         parameters[edge] = model_run.parameter_text(figures, widths, gaps)
         (folder / f"model_parameters_{label}.txt").write_text(parameters[edge])
     return parameters, {"charge_cpu_s": charge_seconds, "comparator_cpu_s": comparator_seconds}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print(__doc__)
+        return 2
+    folder = pathlib.Path(argv[0])
+    try:
+        parameters, seconds = characterise(folder)
+        (folder / "model_parameters.txt").write_text(parameters[EDGE])
+    except (OSError, RuntimeError, ValueError) as error:
+        print(f"Error: {error}")
+        return 1
+    print(f"charge_cpu_s = {seconds['charge_cpu_s'][EDGE]:.0f}")
+    print(f"comparator_cpu_s = {seconds['comparator_cpu_s']:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -200,13 +200,26 @@ the same corner, 25 to 50 ps apart below 0.3 ns. Leakage into S acts with the or
 de-integration removes (I + I_leak) per unit time, and at strobe j the
 comparator reads the charge at t_j less its delay against C times its
 threshold, both from `comparator_hold`. Each model bench characterises what it
-needs itself. The table below gives the figures of the CI run.
+needs itself. The model is compared with the transistors inside `conversion`
+at 50 %, whose block runs go beside the transistor conversion as a second
+process, and the model converts the same duty after it. In the CI run below
+the comparison was still the separate bench `model_agreement`, which
+converted 50 % on transistors a second time. The table below gives the
+figures of that run.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | model code at 50 % / transistor code | 128 / 128 | 128 / 129 | 128 / 128 |
 | DNL, worst (LSB), at code | 0.52, 1 | 0.79, 1 | 0.11, 1 |
 | CPU of model_agreement (s) | 2155 | 2193 | 2232 |
+
+A `signoff sim` of the merged bench at typical and 50 % (commit 303e41a,
+integrator core extracted) read 128 from both the model and the transistors.
+The plate and comparator errors were 0.18 and 0.21 LSB in the model and
+0.16 and 0.17 LSB on transistors. The bench used 991 s of CPU in 858 s of
+wall time, of which 829 s went to the transistor conversion, 157 s to
+`model_charge` and 5 s to `comparator_hold` beside it, and under 1 s to the
+model.
 
 Over 30 mismatch samples at typical the worst code error over 6.25, 50 and
 93.75 % was 0 in 20 samples and 1 in 10.
@@ -242,7 +255,7 @@ These runs were made once, at the corners named, and are not repeated by CI.
 |---|---|
 | `make chip`, typical, logic as transistors | stopped with a time step too small at 30.30 us, at the strobe edge before VALID, after about 7,100 s of CPU (235 s per simulated us); no code or power |
 | first 2 us of `chip.sp` at default tolerances | 469 s of CPU |
-| `make end-codes`, slow_cold, 0.1 ns edges, extracted core (commit e083fa6, before the rate timer, with the analog netlists of f0bb138) | code 1 reads 1, code 2 reads 3, code 254 reads 254, code 255 reads 255 with a plate error of 1.79 LSB (`doc/end_codes.txt`) |
+| `make -j4 end-codes`, typical, slow_cold and fast_hot, 0.1 ns edges, extracted core (commit c06cccd) | codes 1, 2, 254 and 255 read 1, 2, 254 and 255 at typical and fast_hot, and 1, 3, 254 and 255 at slow_cold, where code 255 has a plate error of 1.79 LSB as in the slow_cold run of commit e083fa6 (`doc/end_codes.txt`) |
 | `make end-codes` with switches onto S as NMOS alone (design notes 4.18, not kept) | every code read 0: the comparator's replica level VB collapsed at PD release |
 | `make crossed`, schematic core, netlists as in commit 432e91f (comparator_noise and loops_ac run again once their benches followed the rebuilt comparator) | every row met at slow_hot, fast_cold_low, slow_fast_passives and fast_slow_passives (table below) |
 | `mismatch_pulse`, typical, 30 samples, schematic core (commit 794eb96) | error over 512 pulses, sigma 0.17, 0.18 and 0.17 LSB at 6.25, 50 and 93.75 % |
@@ -255,6 +268,8 @@ These runs were made once, at the corners named, and are not repeated by CI.
 | `model_mismatch` at typical, samples 1 and 2 (`--samples 2`, the fewest `signoff sim` takes), extracted core (commit 4d51d43) | code error 0 in both; shrink of a 0.1 ns pulse 102.8 and 103.2 ps, of a 0.1 ns gap -98.1 and -95.1 ps, of a 25 ns pulse -15.2 and -15.5 ps; 94 and 103 s of CPU a sample, of which `mismatch_pulse` 60 and 69 s |
 | four steering driver variants at slow_cold, scratch decks of the `model_charge` circuit | none passed a 0.15 ns pulse with the gain of longer ones (design notes 3.14) |
 | comparator with power-down switches to VB and a 5.6 uA VB string (not kept), `signoff sim` one corner each | `wakeup` 0.80 us at slow_cold, `comparator_hold` 0.118 mV at fast_hot, `powerdown` 1.65 uA at fast_hot, sample 22 of 30 of `mismatch_comparator` at typical stopped (design notes 2.13) |
+| `conversion` with trapezoidal integration, `signoff sim` at the three corners and 6.25, 50 and 93.75 %, deck of commit 64c1c0e | code 0 at every slow_cold point, and 0.03 LSB away from gear at typical and 6.25 %, so gear is kept (design notes 6.9) |
+| `conversion` at slow_cold and 6.25 %, gear, from that run's power-down state set by .ic (scratch deck) | code 0, with the comparator inputs held at 0.15 V through auto-zero (design notes 2.14) |
 
 The crossed corners combine the specification's ranges in ways the locked
 corners do not: slow_hot (ss, 1.08 V, 125 C, res wcs, MIM bcs), fast_cold_low
@@ -295,6 +310,15 @@ used 951 s of CPU without ending, against 1,063 s for the whole conversion
 with 2 ns (design notes 6.4), because the pulse and clock edges set the time
 points. It was stopped there.
 
+Since that run the 50 % conversion runs once a corner. The comparison with
+the model moved into `conversion`, whose block runs go beside the transistor
+conversion as a second process. At typical the merged bench used 991 s of
+CPU and 858 s of wall time in a `signoff sim` (section 3.4), where the CI
+run spent 2,155 s in `model_agreement` on top of the conversion's own 50 %
+run. Trapezoidal integration would cut a conversion's CPU by 20 to 37 %,
+but it moved the figures and is not used (design notes 6.9). The whole CI
+was not run again after these changes.
+
 ## 4 Getting started
 
 The project needs the `signoff` command, which is installed on the design
@@ -312,7 +336,7 @@ environment first on `PATH` works too. `signoff` runs under its own
 interpreter, and the bench scripts need the standard library alone.
 
 One conversion at typical, at 50 % duty, which prints the code and its
-fractional error:
+fractional error, and the model's code and errors at the same duty:
 
     make conversion
 
@@ -328,7 +352,7 @@ These runs are kept out of CI, and their results are recorded in section 3.
 | `make layout` | draws the integrator core into `build/layout/integrator_core.gds` |
 | `make chip` | one whole conversion at typical with the logic as transistors |
 | `make chip-wake` | the three wake-up runs of `chip_wake`, outside the sign-off |
-| `make -j2 end-codes` | codes 1, 2, 254 and 255 at slow_cold with 0.1 ns edges, into `doc/end_codes.txt` |
+| `make -j4 end-codes` | codes 1, 2, 254 and 255 at typical, slow_cold and fast_hot with 0.1 ns edges, into `doc/end_codes.txt` |
 | `make flow` | the stock ORFS flow of the logic into `build/flow`, timed at the slow and fast corners |
 | `make flow-image` | the routed logic's view, `doc/logic_routed.png`, from that run |
 | `make crossed` | the short benches at the crossed corners of `runs/crossed.toml` |
@@ -350,7 +374,7 @@ The sources are arranged as follows.
 | `rtl/` | `pwdc_control.sv`, the synthesisable control logic |
 | `synth/` | Yosys script; `tools/netlist_spice.py` turns its netlist into SPICE |
 | `benches/` | ngspice testbenches and the measurement includes |
-| `tools/` | settling reader, the chip and chip_wake runners, the model's benches, the logic bench and reset test runners, and the flow's report reader |
+| `tools/` | settling reader, the conversion, chip and chip_wake runners, the model's benches, the logic bench and reset test runners, and the flow's report reader |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `runs/` | configuration of the crossed-corner runs |
 | `tests/` | pytest tests, the logic testbenches (`tests/logic/`), planted faults and test inputs |
