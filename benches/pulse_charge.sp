@@ -10,8 +10,10 @@
 * from 0.1 ns source edges through 1 kOhm: 4 pulses settle the rails, and
 * the next 8 are integrated (the next 8 agree within 0.5 ps). The shrink is the width less the charge over the
 * continuous current, in ps. Widths above 25 ns are read as gaps (50 ns less
-* the width). spread_ps is the range over widths 0.15 to 25 ns and gaps
-* 0.15 to 25 ns; the 0.1 ns points are printed for the model alone.
+* the width). spread_ps is the range over widths 0.1 to 25 ns and gaps
+* 0.1 to 25 ns. TAIL's largest departure from its settled level is read
+* around the last pulse of the 0.1 ns and 1 ns runs, and the current of the
+* S device is read with PULSE held low.
 
 * The charge tolerance must sit far below the 0.5 aC of 1 ps of current. At
 * the default 10 fC the shrink of a 0.3 ns pulse moved by 130 ps with the
@@ -79,6 +81,17 @@ if charge < -1
 end
 print current
 
+* S device off, PULSE held low
+alter @vpul[pulse] = [ 0 0 20n 0.1n 0.1n 1n 50n ]
+tran 0.05n 0.22u 0 0.5n
+let s_off = -1e3
+meas tran s_off avg i(vmeas) from=0.1u to=0.2u
+if s_off < -1
+  set failed = 1
+end
+let s_off_current_na = 1e9 * s_off
+print s_off_current_na
+
 * One transient for each width: 8 pulses integrated after 4
 
 alter @vpul[pulse] = [ 0 $supply 20n 0.1n 0.1n 1f 50n ]
@@ -91,6 +104,18 @@ end
 let shrink_w0p1_ps = 1e12 * (0.1n - charge / (8 * $current))
 print shrink_w0p1_ps
 set w0p1 = $&shrink_w0p1_ps
+let tail_level = v(tail)
+set tail_from = 560e-9
+set tail_edge = 569.5e-9
+set tail_to = 580e-9
+.endc
+.include measure_tail.inc
+.control
+if $tail_failed > 0
+  set failed = 1
+end
+let tail_excursion_w0p1_mv = tail_excursion_mv
+print tail_excursion_w0p1_mv
 
 alter @vpul[pulse] = [ 0 $supply 20n 0.1n 0.1n 0.05n 50n ]
 tran 0.05n 0.62u 0 0.5n
@@ -146,6 +171,18 @@ end
 let shrink_w1_ps = 1e12 * (1n - charge / (8 * $current))
 print shrink_w1_ps
 set w1 = $&shrink_w1_ps
+let tail_level = v(tail)
+set tail_from = 560e-9
+set tail_edge = 569.5e-9
+set tail_to = 580e-9
+.endc
+.include measure_tail.inc
+.control
+if $tail_failed > 0
+  set failed = 1
+end
+let tail_excursion_w1_mv = tail_excursion_mv
+print tail_excursion_w1_mv
 
 alter @vpul[pulse] = [ 0 $supply 20n 0.1n 0.1n 1.9n 50n ]
 tran 0.05n 0.62u 0 0.5n
@@ -282,29 +319,31 @@ set g0p1 = $&shrink_g0p1_ps
 * Range over the judged widths and gaps
 * Each value goes in on its own, since a list of negative numbers reads as a
 * difference.
-let judged = vector(16)
-let judged[0] = $w0p15
-let judged[1] = $w0p2
-let judged[2] = $w0p3
-let judged[3] = $w0p5
-let judged[4] = $w1
-let judged[5] = $w2
-let judged[6] = $w5
-let judged[7] = $w10
-let judged[8] = $w25
-let judged[9] = $g5
-let judged[10] = $g2
-let judged[11] = $g1
-let judged[12] = $g0p5
-let judged[13] = $g0p3
-let judged[14] = $g0p2
-let judged[15] = $g0p15
+let judged = vector(18)
+let judged[0] = $w0p1
+let judged[1] = $w0p15
+let judged[2] = $w0p2
+let judged[3] = $w0p3
+let judged[4] = $w0p5
+let judged[5] = $w1
+let judged[6] = $w2
+let judged[7] = $w5
+let judged[8] = $w10
+let judged[9] = $w25
+let judged[10] = $g5
+let judged[11] = $g2
+let judged[12] = $g1
+let judged[13] = $g0p5
+let judged[14] = $g0p3
+let judged[15] = $g0p2
+let judged[16] = $g0p15
+let judged[17] = $g0p1
 let spread_ps = vecmax(judged) - vecmin(judged)
 print spread_ps
 
 * A failed measure voids the run.
 if $failed > 0
-  echo pulse_charge: a charge measure failed
+  echo pulse_charge: a measure failed
   quit 1
 end
 quit
