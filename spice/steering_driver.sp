@@ -67,7 +67,7 @@ XM80  VLO     VLO     VSS     VSS   sg13_lv_nmos w=2u l=0.5u ng=2 ad=0.34p as=0.
 XM81  K81     PB      VDDA    VDDA  sg13_lv_pmos w=6.4u l=2u ng=4 ad=1.088p as=1.088p pd=7.76u ps=7.76u          $ 4 copies of XM6, 889 nA
 XM82  VLO     PD      K81     VDDA  sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u           $ power-down switch
 XM83  VLO     PD      VSS     VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u         $ holds the rail at VSS in power-down
-XC3  VLO    VSS    cap_cmim w=25.3e-6 l=25.3e-6                                                                  $ 1 pF, takes the charge of each falling gate
+XC3  VLO    VSS    cap_cmim w=25.3e-6 l=25.3e-6                                                                  $ 0.96 pF, takes the charge of each falling gate
 
 * ------------------------------------------------------------------------------
 * Enables
