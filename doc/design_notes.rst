@@ -275,6 +275,79 @@ models.
    drawn core with its matching recovered elsewhere. The row stays open with
    its figure.
 
+3.15 Output inverters between VHI and VLO floated while they switched
+   The first low-swing driver fed each gate from an inverter with its PMOS on
+   VHI and its NMOS on a new rail VLO, both driven by one full-swing input.
+   The PMOS opens once the input passes VHI less its threshold and the NMOS
+   only closes near VLO plus its threshold, so the falling gate floated over
+   most of the input edge and its gate-drain capacitance lifted it. In the
+   scratch deck at slow_cold (driver, sink, VCM buffer and bias mirror, S
+   held at VCM by an ideal source) STEER_B rose to 1.14 V against VHI at
+   0.85 V, TAIL rose by 166 mV and a 1 ns pulse gained 261 ps. Each gate now
+   has a switch pair to each rail, driven by complementary signals.
+
+3.16 Complements from one node arrived 150 ps apart
+   With both polarities taken from one gate output, through an inverter and a
+   pass gate, the pass-gate side lagged by about 150 ps at slow_cold in the
+   scratch deck, because the node also carried the next stage through the
+   pass gate. The switch pairs then no longer cancelled each other, the gates
+   still overshot VHI by 0.12 V, and 0.15 ns pulses were lost. Cross-coupled
+   inverters on the two outputs made it worse, since they fought the weak
+   pass-gate drive. The polarities now come from two chains that start at
+   PULSE.
+
+3.17 A pass gate in the second chain lost short pulses
+   With the same stage count in both chains and a pass gate standing in for
+   one inverter, the skew between the ends read 12 ps at the rising edge of
+   PULSE and 37 ps at the falling edge (scratch deck, slow_cold), and resizing
+   the pass gate or the later inverters moved the two edges in opposite
+   directions. A 0.15 ns pulse reached only 0.46 V after the pass gate. The
+   second chain now has one inverter fewer and larger steps, and two pairs of
+   cross-coupled inverters pull the ends into line (skew under 9 ps at both
+   edges at typical).
+
+3.18 A series switch to VHI sagged as its gate rose
+   To hold STEER_B low in power-down, each output stage was first fed from
+   VHI through its own PMOS switch. The switch (10 um, 0.25 um long, chosen
+   to keep its power-down leakage near 20 nA) let the stage's rail fall from
+   0.81 to 0.68 V while STEER rose. STEER then rose in about
+   150 ps and TAIL fell by 58 mV at every edge (scratch deck, typical). The
+   output stages now sit on VHI directly, and power-down acts on the switch
+   drivers (NAND2 and NOR2 with PD), which leave both gates at VLO.
+
+3.19 Open: pulses and gaps of 0.1 ns lost, and a drift between 1 and 25 ns
+   With the driver of commit 1ce76fd, TAIL moves by about 14 mV at each edge
+   of a 1 ns pulse at typical (102 mV with the previous driver), and at
+   fast_hot the shrink of pulses and gaps from 0.15 to 25 ns spans 50 ps,
+   both in the scratch deck. The row still misses at every corner.
+   ``pulse_charge`` with this driver reads:
+
+   ========= ========= ============= ============= ============ ==============
+   corner    spread    0.1 ns pulse  0.1 ns gap    worst of rest TAIL, 1 ns
+   ========= ========= ============= ============= ============ ==============
+   slow_cold 362.2 ps  +100.0 ps     -100.0 ps     -210.2 ps    47.6 mV
+   typical   199.6 ps  +99.6 ps      -100.0 ps     -81.1 ps     14.9 mV
+   fast_hot  186.0 ps  +87.6 ps      -98.4 ps      -23.3 ps     42.4 mV
+   ========= ========= ============= ============= ============ ==============
+
+   The previous driver read 402.9 ps at slow_cold on the same points, and
+   98.7 ps at typical and 43.5 ps at fast_hot without the 0.1 ns points,
+   where this driver reads 362.2, 116.5 and 42.7 ps. The S device's current
+   with PULSE low stays under 0.01 nA at every corner.
+   Two causes are left:
+
+   - The chains and the switch drivers take 5 stages. A 0.1 ns pulse or gap
+     from 0.1 ns source edges does not reach the gates at typical, nor 0.15
+     to 0.2 ns ones at slow_cold, so those points read the full width as
+     shrink. Larger first gates, larger middle stages and weaker aligners
+     were each tried at slow_cold and typical and did not pass 0.15 ns at
+     slow_cold.
+   - The shrink falls by about 20 ps from 1 ns to 25 ns pulses at every
+     corner in the scratch deck, with S on an ideal source, against 9 ps
+     with the previous driver at typical. TAIL's excursion does not change
+     with width, so the drift comes from a slower node. It is not traced,
+     and VLO, VHI and the DUMP clamp are the candidates.
+
 
 4. Integrator core and top level
 ================================
