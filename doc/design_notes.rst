@@ -348,6 +348,15 @@ models.
      with width, so the drift comes from a slower node. It is not traced,
      and VLO, VHI and the DUMP clamp are the candidates.
 
+3.20 Open: the driver draws 17.8 uA at 20 MHz
+   In a scratch deck at typical with the driver on its own supply, pulses of
+   25 ns at 20 MHz and WINDOW high, the driver drew 17.8 uA against 4.9 uA
+   for the previous driver and 6 uA in the power budget. The chains, the
+   switch drivers (NOR2 PMOS of 20 um in series) and the output switches
+   are charged at every edge, and the split between them was not measured.
+   Smaller switch drivers were not tried, because their edges set the skew
+   that 3.17 aligns.
+
 
 4. Integrator core and top level
 ================================
