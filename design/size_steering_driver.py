@@ -1,5 +1,5 @@
 # ==============================================================================
-# size_steering_driver.py : steering driver, VHI and VLO rail sizes
+# size_steering_driver.py : steering driver and high-level rail sizes
 # ==============================================================================
 import pathlib
 import sys
@@ -36,18 +36,16 @@ STEERING_W, STEERING_L = 1.0, 0.5  # the steering pair's device, copied exactly
 
 SWITCH_L = 0.13
 LOGIC = {"n": 0.3, "p": 0.6}
-P_TO_N = 2.0                     # PMOS twice the NMOS in every inverter of the chains
-FIRST_GATE = {"p": 4.0, "n": 2.6}  # both chains, stacked pairs, about 20 fF on PULSE
-CHAIN_A = [1.5, 3.0, 8.0]        # PMOS widths, one inverter more than chain B, fan-out 2
-CHAIN_B = [2.5, 8.0]             # fan-out 3, so the two ends arrive together
-KEEPER = {"outer": 2.0, "inner": 1.5}  # cross-coupled aligners, a quarter of the stage they load
-NAND_W = {"p": 12.0, "n": 12.0}  # switch drivers, 9.5 um of switch gates each
-NOR_W = {"p": 20.0, "n": 6.0}    # stacked PMOS, so wider than the NAND2's
-PULL_UP_W = 7.0                  # PMOS to VHI, the strongest switch, so the rising gate leads
-PULL_DOWN_W = 2.5                # NMOS to VLO
-PARTNER_W = 2.0                  # the other device of each switch pair
-VLO_COPIES = 2                   # replica of the steering device at its own current density
-VLO_CAPACITANCE = 0.96e-12       # takes the charge of each falling gate
+PULL_UP_W = 6.0                  # pulse device, 0.1 ns edges into 10 fF at slow_cold
+ENABLE_W = {"n": 1.2, "p": 12.0}  # static series enables, twice the pulse devices
+PULL_DOWN_W = 0.6                # weaker than the pull-up, so the outputs cross above mid-swing
+STATIC_W = {"n": 0.5, "p": 1.0}
+BUFFER = {"first": (2.5, 5.0), "second": (1.5, 3.0), "pass": (0.8, 1.6)}   # (n, p); the pass gate matches the inverter delay
+
+
+# The buffer rail is cut in power-down, so the running pulse draws nothing
+# from VDDA; 4 um keeps its drop under 20 mV at the buffer's edge currents.
+BUFFER_SUPPLY_SWITCH = 4.0
 
 
 def sizes():
@@ -96,45 +94,25 @@ def sizes():
         "XM26": switch(0.5),
         # logic
         "XM30": switch(LOGIC["p"]), "XM31": switch(LOGIC["n"]),
-        # rail VLO
-        "XM80": {"w": STEERING_W * VLO_COPIES, "l": STEERING_L, "ng": VLO_COPIES},
-        "XM81": pmos_copies(2 * VLO_COPIES),
-        "XM82": switch(1.0),
-        "XM83": switch(0.5),
     }
-    for first in (32, 38):
+    for first in (32, 38, 44):
         result.update({f"XM{first}": switch(LOGIC["p"]), f"XM{first + 1}": switch(LOGIC["p"]),
                        f"XM{first + 2}": switch(LOGIC["n"]), f"XM{first + 3}": switch(LOGIC["n"])})
     result.update({"XM36": switch(LOGIC["p"]), "XM37": switch(LOGIC["n"]),
                    "XM42": switch(LOGIC["p"]), "XM43": switch(LOGIC["n"])})
-    inverter = lambda first, width: {f"XM{first}": switch(width), f"XM{first + 1}": switch(width / P_TO_N)}
-    # pulse chains
-    for first in (50, 62):
-        result.update({
-            f"XM{first}": switch(FIRST_GATE["p"]), f"XM{first + 1}": switch(FIRST_GATE["p"]),
-            f"XM{first + 2}": switch(LOGIC["p"]), f"XM{first + 3}": switch(FIRST_GATE["n"]),
-            f"XM{first + 4}": switch(FIRST_GATE["n"]), f"XM{first + 5}": switch(LOGIC["n"]),
-        })
-    for first, width in zip((56, 58, 60), CHAIN_A):
-        result.update(inverter(first, width))
-    for first, width in zip((68, 70), CHAIN_B):
-        result.update(inverter(first, width))
-    for first, width in ((72, KEEPER["outer"]), (74, KEEPER["outer"]), (76, KEEPER["inner"]), (78, KEEPER["inner"])):
-        result.update(inverter(first, width))
-    # switch drivers
-    for first in (92, 100):
-        result.update({f"XM{first}": switch(NOR_W["p"]), f"XM{first + 1}": switch(NOR_W["p"]),
-                       f"XM{first + 2}": switch(NOR_W["n"]), f"XM{first + 3}": switch(LOGIC["p"])})
-    for first in (96, 104):
-        result.update({f"XM{first}": switch(NAND_W["p"]), f"XM{first + 1}": switch(LOGIC["p"]),
-                       f"XM{first + 2}": switch(NAND_W["n"]), f"XM{first + 3}": switch(NAND_W["n"])})
-    # output stages, with half-size dummies on the output
-    for first in (84, 108):
-        result.update({
-            f"XM{first}": switch(PULL_UP_W), f"XM{first + 1}": switch(PARTNER_W),
-            f"XM{first + 2}": switch(PARTNER_W), f"XM{first + 3}": switch(PULL_DOWN_W),
-            f"XM{first + 4}": switch(PULL_UP_W / 2), f"XM{first + 5}": switch(PULL_DOWN_W / 2),
-        })
+    # pulse path
+    result.update({
+        "XM50": switch(BUFFER["first"][1]), "XM51": switch(BUFFER["first"][0]),
+        "XM52": switch(BUFFER["second"][1]), "XM53": switch(BUFFER["second"][0]),
+        "XM54": switch(BUFFER["pass"][0]), "XM55": switch(BUFFER["pass"][1]),
+        "XM56": switch(BUFFER_SUPPLY_SWITCH),
+    })
+    result.update({
+        "XM60": switch(ENABLE_W["p"]), "XM61": switch(PULL_UP_W), "XM62": switch(STATIC_W["p"]),
+        "XM63": switch(PULL_DOWN_W), "XM64": switch(STATIC_W["n"]), "XM65": switch(ENABLE_W["n"]),
+        "XM70": switch(ENABLE_W["p"]), "XM71": switch(PULL_UP_W), "XM72": switch(STATIC_W["p"]),
+        "XM73": switch(PULL_DOWN_W), "XM74": switch(ENABLE_W["n"]), "XM75": switch(STATIC_W["n"]),
+    })
     return {name: result[name] for name in sorted(result, key=lambda name: int(name[2:]))}
 
 
@@ -143,7 +121,6 @@ def passives():
         "XR1": rhigh_length(HEAD_DROP / I_BIAS),
         "XR2..XR6": rhigh_length(DIVIDER_SEGMENT),
         "XC1": mim_side(RAIL_CAPACITANCE),
-        "XC3": mim_side(VLO_CAPACITANCE),
     }
 
 
