@@ -357,6 +357,30 @@ models.
    Smaller switch drivers were not tried, because their edges set the skew
    that 3.17 aligns.
 
+3.21 The low-swing driver drew 2.18 uA in power-down at fast_hot
+   ``powerdown`` at fast_hot read 2.18 uA for the whole IP with the driver of
+   commit 1ce76fd, against 1.65 uA before and a 2 uA limit. The chains and
+   the switch drivers sit on VDDA, and in power-down each inverter and one
+   NAND2 and one NOR2 hold a single off device across the supply, while the
+   switches to VHI, held at VDDA, leak into the grounded outputs. From the
+   leakage of single devices at fast_hot (12 nA/um for a minimum-length
+   PMOS, 13 nA/um for an NMOS) the chains account for about 0.3 uA, the two
+   single off devices of the switch drivers for 0.4 uA and the output
+   switches for 0.2 uA. The driver was therefore returned to the previous
+   design, and 1ce76fd stays in the history as the starting point. A cut
+   supply for the chains (as for the previous pulse buffer), power-down
+   states that leave both devices of every stack off, and longer switches
+   to VHI are the fixes to try.
+
+3.22 The low-swing driver slowed the wake-up
+   ``wakeup`` at slow_cold read 0.98 us with the driver of commit 1ce76fd and
+   0.66 us with the previous driver. VHI was still 15 mV above its final
+   level 0.6 us after PD release (3.9 mV before, scratch deck of the driver,
+   bias mirror and VCM buffer), because the VLO mirror XM81 added four
+   copies to the gate load of PB, which also biases the VHI amplifier. With
+   XM81 on its own diode and branch the same deck read -0.2 mV. That version
+   was not run through ``wakeup``.
+
 
 4. Integrator core and top level
 ================================
