@@ -330,11 +330,13 @@ models.
    fast_hot  186.0 ps  +87.6 ps      -98.4 ps      -23.3 ps     42.4 mV
    ========= ========= ============= ============= ============ ==============
 
-   The previous driver read 402.9 ps at slow_cold on the same points, and
-   98.7 ps at typical and 43.5 ps at fast_hot without the 0.1 ns points,
-   where this driver reads 362.2, 116.5 and 42.7 ps. The S device's current
-   with PULSE low stays under 0.01 nA at every corner.
-   Two causes are left:
+   The previous driver, to which the netlist has returned (3.21), reads
+   402.9, 198.4 and 147.1 ps at slow_cold, typical and fast_hot on the same
+   points, with TAIL moving by 151, 102 and 97 mV at a 1 ns pulse (commit
+   6fc9aae). Without the 0.1 ns points it read 98.7 ps at typical and
+   43.5 ps at fast_hot, where the driver of 1ce76fd reads 116.5 and 42.7 ps.
+   With either driver the S device's current with PULSE low stays under
+   0.01 nA at every corner. Two causes are left for the driver of 1ce76fd:
 
    - The chains and the switch drivers take 5 stages. A 0.1 ns pulse or gap
      from 0.1 ns source edges does not reach the gates at typical, nor 0.15
