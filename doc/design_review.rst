@@ -269,3 +269,121 @@ in ``signoff/pending`` is given.
      - The chip bench cost and the step cap are measured, and CI prints its
        wall time.
      - The README's record of the CI run.
+
+3. Review of the model and logic landing
+========================================
+
+The model and logic landing was read block by block, its CI was run in a
+fresh clone on a machine with nothing installed beyond the kit and the tools,
+and a conversion was profiled with ngspice's own counters. Findings X1 to X9
+come from that review, and Y1 to Y4 from a second reading of the revised plan.
+The table below gives each finding with its failing case, severity, fix and
+the test or run that covers it. Where the fix is not complete, the key of its
+row in ``signoff/pending`` is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - On a machine without matplotlib, ``.ci/run`` stopped in pytest before
+       the sign-off started.
+     - No landing on a new machine
+     - ``make setup`` installs every package that the code imports.
+     - The CI run of commit 22d6f82 in a fresh clone, with ``python3`` from a
+       virtual environment that held pip alone and an empty HOME (README
+       section 3.7).
+   * - X2
+     - CI took 6,990 s of its 7,200 s, and the 50 % conversion ran twice a
+       corner.
+     - No landing on a slow machine
+     - The conversion bench compares the model at 50 %, with the block
+       characterisation beside the transistor run. Only the measured vectors
+       are saved. Trapezoidal integration moved errors by 0.03 LSB and lost
+       the comparator's state at slow_cold, so gear stays (design notes 6.9).
+     - Row ``model_agreement`` (``conversion`` at 50 %), and the wall time
+       that ``.ci/run`` prints (README section 3.7).
+   * - X3
+     - Code 1 squeezed by the runt threshold and the pair's gain, DNL 0.52
+       and 0.79 LSB at typical and slow_cold.
+     - Row ``dnl`` unmet
+     - A low-swing driver between VHI and a replica VLO rail, fed by
+       squared complementary chains, was built and lost 0.1 ns pulses, and
+       drew 2.18 uA in power-down at fast_hot (design notes 3.15 to 3.22). The
+       driver is unchanged.
+     - ``pwdc:spec:dnl`` in ``signoff/pending``.
+   * - X4
+     - The pulse-buffer fault could not count while ``dnl`` failed without it.
+     - A planted fault not caught
+     - Follows X3.
+     - ``pwdc:faults:pulse_buffer_input_oversized`` in
+       ``signoff/pending``.
+   * - X5
+     - The comparator's held nodes float in power-down, so VB collapsed at PD
+       release after a low start.
+     - Wrong codes after some power-down histories
+     - Every storage node at a defined level in power-down. Not built yet.
+     - ``comparator_wake_state`` in ``signoff/pending``.
+   * - X6
+     - About 0.65 nA of well leakage into S at fast_hot, plate error
+       -0.58 LSB at 6.25 %.
+     - Deterministic budget overrun
+     - NMOS-only switches on S once X5 is fixed. Not built yet.
+     - ``error_budget`` in ``signoff/pending``.
+   * - X7
+     - ``make chip`` stops at 30.30 us at the strobe edge before VALID.
+     - No code from the whole-IP transistor run
+     - One attempt with trapezoidal integration and reltol=1e-4. Not made
+       yet.
+     - ``chip_transistor_run`` in ``signoff/pending``.
+   * - X8
+     - PD near clock edges, PD pulses and RST_N after the ramp run only in
+       Icarus.
+     - Verification gap at the analog and logic boundary
+     - Transistor windows of the logic around each edge. Not made yet.
+     - ``pd_edge_runs`` and ``rst_after_ramp_run`` in ``signoff/pending``.
+   * - X9
+     - A runt's charge followed the source's edge, and the narrowest gap at
+       slow_cold left about 1.7 LSB of extra charge.
+     - End codes rest on an unstated source edge
+     - ``model_charge`` takes the source edge, and ``model_linearity``
+       runs at 0.05 and 0.1 ns edges and keeps the worse DNL. The datasheet
+       states the accepted edge range. The squaring stages were not kept
+       (follows X3).
+     - Row ``dnl`` at both edges, pending. ``make end-codes`` at the
+       three corners (``doc/end_codes.txt``).
+   * - Y1
+     - An overlap of the gates gives short pulses a gain and short gaps a
+       loss, a 39 ps spread at fast_hot.
+     - Row ``pulse_shrink_spread`` unmet
+     - ``pulse_charge`` prints TAIL's excursion at the edges of
+       0.1 and 1 ns pulses and counts the 0.1 ns points. Gates crossing at
+       VHI less n UT ln 2 are not built (follows X3).
+     - ``pwdc:spec:pulse_shrink_spread`` in ``signoff/pending``.
+   * - Y2
+     - A smaller pair neither settles TAIL faster nor matches better, and
+       mismatch bends both ends of the transfer.
+     - Model mismatch spread understated at the ends
+     - The pair keeps its size. ``mismatch_pulse`` gives the model each
+       sample's shrink at 0.1 ns and 25 ns.
+     - ``mismatch_pulse`` in every sample of row ``code_error_mismatch``
+       (``model_mismatch``).
+   * - Y3
+     - S, OUT and the plates sit at VDDA in power-down, so their fall at
+       release lands the held gates near ground.
+     - Follows X5
+     - Defined levels on the comparator's inputs too. Not built yet.
+     - ``comparator_wake_state`` in ``signoff/pending``.
+   * - Y4
+     - The merged 50 % bench becomes the long pole, and two cores cannot
+       close CI.
+     - CI time
+     - The characterisation runs beside the conversion as a second process.
+       The two-core limit is written in the README.
+     - The CI run's wall time and the CPU of each bench (README section
+       3.7).
