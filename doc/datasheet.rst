@@ -65,7 +65,7 @@ VDDA, VDDD        supply     analog and logic supplies, 1.08 V to 1.32 V, same v
 VSS               ground     common ground
 IREF              in         1 uA reference current, sunk to VSS in every mode
 CLK               in         10 MHz conversion clock
-PULSE             in         phase-detector pulse train at 20 MHz, duty P
+PULSE             in         phase-detector pulse train at 20 MHz, duty P, edges of 0.05 to 0.1 ns
 RST_N             in         asynchronous reset of the logic, active low
 PD                in         power-down, active high, asynchronous
 CONVERT           in         conversions repeat while high
@@ -83,16 +83,17 @@ WAITING           out        the rate timer waits between conversions
 
 The IP is specified over the conditions in the table below.
 
-==========================  ==================  ===========================================
+==========================  ==================  ==============================================================
 Parameter                   Range               Note
-==========================  ==================  ===========================================
+==========================  ==================  ==============================================================
 Supply VDDA = VDDD          1.08 V to 1.32 V    both supplies at the same voltage
 Junction temperature        -40 C to 125 C
 Reference current IREF      1 uA                from the system's bias source
 Clock CLK                   10 MHz              0.5 ns edges in every bench
 Pulse train PULSE           20 MHz, duty P      locked to CLK in frequency, any phase
+PULSE edges                 0.05 ns to 0.1 ns   from an on-chip gate, and the model is characterised at both ends
 Pulse and gap width         0.195 ns and up     one LSB of width is 0.195 ns
-==========================  ==================  ===========================================
+==========================  ==================  ==============================================================
 
 The corners used for every figure are typical (tt, 1.20 V, 27 C), slow_cold
 (ss, 1.08 V, -40 C, resistors high, MIM -10 %) and fast_hot (ff, 1.32 V,

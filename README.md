@@ -267,6 +267,9 @@ These runs were made once, at the corners named, and are not repeated by CI.
 | `model_linearity` from PULSE edges of 0.05 and 0.1 ns, `signoff sim` at each corner, extracted core (commit 996806c) | DNL at code 1 of 0.516 and 0.523 LSB at typical, 0.789 and 0.789 LSB at slow_cold, 0.102 and 0.109 LSB at fast_hot; `model_charge` took 171 to 205 s of CPU an edge (191 and 177 s at typical), and a whole run 497 to 527 s (design notes 9.5) |
 | `model_mismatch` at typical, samples 1 and 2 (`--samples 2`, the fewest `signoff sim` takes), extracted core (commit 4d51d43) | code error 0 in both; shrink of a 0.1 ns pulse 102.8 and 103.2 ps, of a 0.1 ns gap -98.1 and -95.1 ps, of a 25 ns pulse -15.2 and -15.5 ps; 94 and 103 s of CPU a sample, of which `mismatch_pulse` 60 and 69 s |
 | four steering driver variants at slow_cold, scratch decks of the `model_charge` circuit | none passed a 0.15 ns pulse with the gain of longer ones (design notes 3.14) |
+| `pulse_charge` with 0.1 ns pulses and gaps counted, present driver, `signoff sim` at each corner (commit 6fc9aae) | spread 402.9, 198.4 and 147.1 ps at slow_cold, typical and fast_hot; the 0.1 ns pulse is lost (+100 ps) at every corner; TAIL moves 151, 102 and 97 mV at the edges of a 1 ns pulse; S device off current under 0.01 nA (design notes 3.19) |
+| low-swing steering driver between VHI and a replica VLO rail (commit 1ce76fd, not kept), `signoff sim` | `pulse_charge` 362.2, 199.6 and 186.0 ps at slow_cold, typical and fast_hot, 0.1 ns pulses still lost; `powerdown` 2.18 uA at fast_hot, over the 2 uA limit; `wakeup` 0.98 us at slow_cold (design notes 3.15 to 3.22) |
+| `conversion` at slow_cold and 50 %, merged bench with the model, `signoff sim` (commit 8c853b5) | transistors 129 (plate error 0.50 LSB), model 128, model_delta_lsb 1; 1,184 s of CPU, of which 968 s in the conversion and 216 s in the block runs beside it |
 | comparator with power-down switches to VB and a 5.6 uA VB string (not kept), `signoff sim` one corner each | `wakeup` 0.80 us at slow_cold, `comparator_hold` 0.118 mV at fast_hot, `powerdown` 1.65 uA at fast_hot, sample 22 of 30 of `mismatch_comparator` at typical stopped (design notes 2.13) |
 | `conversion` with trapezoidal integration, `signoff sim` at the three corners and 6.25, 50 and 93.75 %, deck of commit 64c1c0e | code 0 at every slow_cold point, and 0.03 LSB away from gear at typical and 6.25 %, so gear is kept (design notes 6.9) |
 | `conversion` at slow_cold and 6.25 %, gear, from that run's power-down state set by .ic (scratch deck) | code 0, with the comparator inputs held at 0.15 V through auto-zero (design notes 2.14) |
