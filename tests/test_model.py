@@ -221,8 +221,8 @@ def fake_runs(monkeypatch, printed_edges=None):
 def test_characterise_runs_each_edge(monkeypatch, tmp_path):
     calls = fake_runs(monkeypatch)
     parameters, seconds = model_blocks.characterise(tmp_path, (0.05e-9, 0.1e-9))
-    assert [call[1] for call in calls] == ["comparator_hold", "model_charge_0p05ns", "model_charge_0p1ns"]
-    assert [call[2] for call in calls[1:]] == [("edge=5e-11",), ("edge=1e-10",)]
+    assert sorted(call[1:] for call in calls) == [("comparator_hold", ()), ("model_charge_0p05ns", ("edge=5e-11",)),
+                                                  ("model_charge_0p1ns", ("edge=1e-10",))]
     assert "width 1.000000000e-10 1.000000000e-10" in parameters[0.05e-9]
     assert "width 1.000000000e-10 2.000000000e-10" in parameters[0.1e-9]
     assert "threshold 2.000000000e-04" in parameters[0.1e-9]

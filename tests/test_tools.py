@@ -92,3 +92,19 @@ def test_power_reading_without_valid_fails():
     log = ngspice(CASES / "power_reading_no_valid.sp")
     with pytest.raises((AssertionError, ValueError)):
         float(measured(log, "power_uw"))
+
+
+# deck runner
+def test_run_gives_each_run_its_own_cpu(tmp_path):
+    sys.path.insert(0, str(ROOT / "tools"))
+    import chip_run
+
+    deck = tmp_path / "divider.sp"
+    deck.write_text("* divider\nv1 a 0 1\nr1 a b 3k\nr2 b 0 1k\n.control\nop\nprint v(b)\nquit\n.endc\n.end\n")
+    usage = {}
+    text = chip_run.run(deck, tmp_path / "run", usage=usage)
+    assert float(text.split("v(b) =")[1].split()[0]) == pytest.approx(0.25)
+    assert 0 <= usage["cpu_s"] < 60
+    deck.write_text("* broken\nv1 a 0 1\nr1 a b nothing\n.control\nop\nquit\n.endc\n.end\n")
+    with pytest.raises(RuntimeError):
+        chip_run.run(deck, tmp_path / "broken", usage={})

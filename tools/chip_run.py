@@ -82,24 +82,30 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(deck, folder, params=(), saves=(), cards=(), echo=False):
-    """Run the deck in folder and return its log. Raises RuntimeError on any ngspice error."""
+def run(deck, folder, params=(), saves=(), cards=(), echo=False, usage=None):
+    """Run the deck in folder and return its log. Raises RuntimeError on any
+    ngspice error. A dict given as usage receives the run's own CPU seconds."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(compose(deck, params, saves, cards))
     spiceinit(folder)
     environment = dict(os.environ, PDK="ihp-sg13g2")
     environment.setdefault("SPICE_USERINIT_DIR", str(folder))
+    # Reaped with wait4, so that runs in parallel threads each get their own CPU time
     with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                              stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        _, status, own = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if usage is not None:
+        usage["cpu_s"] = own.ru_utime + own.ru_stime
     text = (folder / "run.log").read_text(errors="replace")
     if echo:
         print(text, flush=True)
     if found := ERROR.search(text):
         raise RuntimeError(f"ngspice failed in {folder}: {found.group(0).strip()}")
-    if done.returncode:
-        raise RuntimeError(f"ngspice exited with {done.returncode} in {folder}")
+    if process.returncode:
+        raise RuntimeError(f"ngspice exited with {process.returncode} in {folder}")
     return text
 
 

@@ -8,6 +8,7 @@ Runs the charge bench at 0.1 ns source edges and the comparator bench at the
 corner in FOLDER, writes FOLDER/model_parameters.txt and prints the CPU
 seconds of each run.
 """
+import concurrent.futures
 import math
 import pathlib
 import re
@@ -85,9 +86,9 @@ def mismatch_points(figures):
 # ------------------------------------------------------------------------------
 def run_deck(deck, folder, params=()):
     """Run one deck with the corner's header and netlist; its log and CPU seconds."""
-    before = model_run.cpu_seconds()
-    text = chip_run.run(ROOT / deck, folder, params)
-    return text, model_run.cpu_seconds() - before
+    usage = {}
+    text = chip_run.run(ROOT / deck, folder, params, usage=usage)
+    return text, usage["cpu_s"]
 
 
 def edge_label(edge):
@@ -113,15 +114,18 @@ def comparator_run(folder):
 
 
 def characterise(folder, edges=(EDGE,)):
-    """Charge runs at each source edge and one comparator run at the corner.
-    Returns the model's parameter text by edge and the CPU seconds of the
+    """Charge runs at each source edge and one comparator run at the corner,
+    all in parallel. Returns the model's parameter text by edge and the CPU seconds of the
     runs, the charge runs' by edge."""
     folder = pathlib.Path(folder)
-    threshold, delay, comparator_seconds = comparator_run(folder / "comparator_hold")
+    with concurrent.futures.ThreadPoolExecutor(1 + len(edges)) as pool:
+        comparator = pool.submit(comparator_run, folder / "comparator_hold")
+        charges = {edge: pool.submit(charge_run, folder / f"model_charge_{edge_label(edge)}", edge) for edge in edges}
+    threshold, delay, comparator_seconds = comparator.result()
     parameters, charge_seconds = {}, {}
     for edge in edges:
         label = edge_label(edge)
-        figures, widths, gaps, far, charge_seconds[edge] = charge_run(folder / f"model_charge_{label}", edge)
+        figures, widths, gaps, far, charge_seconds[edge] = charges[edge].result()
         figures.update(threshold=threshold, delay=delay, shrink_far=far)
         parameters[edge] = model_run.parameter_text(figures, widths, gaps)
         (folder / f"model_parameters_{label}.txt").write_text(parameters[edge])

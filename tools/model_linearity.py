@@ -5,13 +5,15 @@
 """python3 tools/model_linearity.py [FOLDER]
 
 Characterises the pulse charge from PULSE edges of 0.05 and 0.1 ns, the ends
-of the accepted range, and the comparator at the corner. For each edge it
-sweeps the model over all codes, locates every code transition and writes
-transitions_EDGE.txt and error_EDGE.txt (the plate error of the sweep). Prints
+of the accepted range, and the comparator at the corner, in parallel. For each
+edge, again in parallel, it sweeps the model over all codes, locates every
+code transition and writes transitions_EDGE.txt and error_EDGE.txt (the plate
+error of the sweep). Prints
 the worse DNL of the two edges and each edge's own, with the codes where they
 occur. Works in FOLDER ($SIGNOFF_DIR under signoff). Exits non-zero when a run
 or a reading fails.
 """
+import concurrent.futures
 import os
 import pathlib
 import sys
@@ -117,9 +119,12 @@ def main(argv=None):
         parameters, seconds = model_blocks.characterise(folder, EDGES)
         before = model_run.cpu_seconds()
         vvp = model_run.compile_model(folder / "model")
+        with concurrent.futures.ThreadPoolExecutor(len(EDGES)) as pool:
+            sweeps = {edge: pool.submit(locate, vvp, folder / f"model_{model_blocks.edge_label(edge)}", parameters[edge])
+                      for edge in EDGES}
         for edge in EDGES:
             label = model_blocks.edge_label(edge)
-            points, missing, records = locate(vvp, folder / f"model_{label}", parameters[edge])
+            points, missing, records = sweeps[edge].result()
             values = dnl(points)
             write_tables(folder, label, points, values, records)
             missing = len(missing) + sum(1 for value in values.values() if value <= -1 + 1e-9)
