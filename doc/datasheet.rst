@@ -125,7 +125,7 @@ with WAITING high in between. One conversion takes at most 519 cycles.
 6. Electrical characteristics
 =============================
 
-The figures below come from one CI run of commit 6490519 (``signoff run`` of
+The figures below come from one CI run of commit 22d6f82 (``signoff run`` of
 every configuration in a clean clone). Transistor figures use the extracted
 integrator core and the other blocks on the schematic with estimated wire
 loads. Model figures take their parameters from block runs on those netlists
@@ -150,7 +150,8 @@ Code error under mismatch, 30 samples         at most 2     1                   
 DNL over all codes (LSB)                      at most 0.5   0.52        0.79       0.11       model
 ============================================  ============  ==========  =========  =========  ===========
 
-The DNL misses its limit at code 1 at typical and slow_cold (section 8). The
+The DNL misses its limit at code 1 at typical and slow_cold (section 8). It is
+the worse of PULSE edges of 0.05 and 0.1 ns. The
 noise is an estimate from .noise, because ngspice has no periodic noise
 analysis. The
 logic passes its self-checking bench and the reset test with no failure, and
@@ -168,6 +169,12 @@ limit of 2 LSB and the 0.5 LSB within which the code is exact are marked.
 
 .. image:: transfer.png
 
+At fast_hot the transistor conversions lie up to 0.5 LSB below the model's
+line at low duty. The model's leakage figure is the off current of the
+steering device alone, while the conversions also carry about 0.65 nA of well
+leakage from the PMOS halves of the switches on the summing node, which acts
+for the whole window.
+
 8. Linearity
 ============
 
@@ -176,7 +183,8 @@ charge of runt pulses and gaps characterised on transistors at each corner.
 Code 1 is narrow at typical and slow_cold, because a pulse below a threshold
 width (0.175 ns at slow_cold) delivers no charge, while a wider one delivers
 its width plus a gain of 0.08 to 0.13 ns from the steering pair's switching
-charge. The runt region is characterised every 25 to 50 ps.
+charge. The runt region is characterised every 25 to 50 ps, from PULSE
+edges of 0.05 and 0.1 ns, and the plot shows both.
 
 .. image:: dnl.png
 

@@ -97,8 +97,10 @@ transistors from three starting states.
 ### 3.1 Sign-off rows
 
 Every figure in the tables of sections 3.1 to 3.4 comes from one run of
-`.ci/run` in a clean clone of commit 6490519 with an empty HOME, which runs
-`signoff run` on both configurations in `signoff/`. The integrator core is
+`.ci/run` in a clean clone of commit 22d6f82 with an empty HOME and `python3`
+from a virtual environment that held pip alone, which runs `signoff run` on
+both configurations in `signoff/`. Every transistor figure equals that of the
+CI run of commit 6490519, whose analog netlists this commit keeps. The integrator core is
 extracted from its layout (capacitance only) and every other block is on the
 schematic with estimated wire loads. The corners are typical (tt, 1.20 V,
 27 C), slow_cold (ss, 1.08 V, -40 C, MIM -10 %) and fast_hot (ff, 1.32 V,
@@ -118,9 +120,9 @@ the same netlists at the same corner.
 | integrator_pm_integrate (deg) | at least 55 | 79.3 | 70.9 | 81.4 | integrator_ac |
 | loops_pm (deg) | at least 55 | 62.8 | 61.7 | 65.7 | loops_ac |
 | comparator_noise at 125 C (mV rms, estimate from .noise) | at most 0.5 | 0.36 | 0.33 | 0.43 | comparator_noise |
-| model_agreement, model against transistors at 50 % (LSB) | at most 1 | 0 | 1 | 0 | model_agreement |
+| model_agreement, model against transistors at 50 % (LSB) | at most 1 | 0 | 1 | 0 | conversion |
 | code_error_mismatch, 30 samples at typical (LSB) | at most 2 | 1 | | | model_mismatch |
-| dnl (LSB, model) | at most 0.5 | 0.52, unmet | 0.79, unmet | 0.11 | model_linearity |
+| dnl (LSB, model, worse of 0.05 and 0.1 ns PULSE edges) | at most 0.5 | 0.52, unmet | 0.79, unmet | 0.11 | model_linearity |
 | logic_bench (failures) | 0 | 0 | | | logic_bench |
 | reset_test (unknown outputs) | 0 | 0 | | | reset_test |
 | route_violations | 0 | 0 | | | flow |
@@ -180,14 +182,20 @@ the same CI run.
 | case_wake_rail_dip (mV) | at most 50 | 41.2 | | | chip_wake |
 | comparator_residual (mV) | within 0.14 | 0.010 | 0.003 | 0.109 | comparator_hold |
 | comparator_delay (ns) | at most 5 | 3.42 | 4.51 | 2.27 | comparator_hold |
-| pulse_shrink_spread (ps) | at most 30 | 98.7 | 402.9 | 43.5 | pulse_charge |
+| pulse_shrink_spread, pulses and gaps of 0.1 to 25 ns (ps) | at most 30 | 198.4 | 402.9 | 147.1 | pulse_charge |
 | core_reset_settle (us) | at most 0.4 | 0.13 | 0.25 | 0.12 | core_reset |
 | core_area (um2) | at most 100000 | 85901 | | | integrator_core layout |
 | powerdown_entry_current, 2 us after PD in Integrate (uA) | at most 2 | 0.012 | 0.005 | 0.88 | powerdown_entry |
 | powerdown_entry_outputs (outputs away from their power-down level) | 0 | 0 | 0 | 0 | powerdown_entry |
 
-The rail dip rose from 34 to 41 mV with the rate timer's 19 flip-flops on the
-switched rail. VCM stays within the plan's target of 20 mV of VDDA/2 (a design target, not a
+The shrink spread counts the 0.1 ns pulse and gap since this run. The present
+driver loses the 0.1 ns pulse at every corner (a shrink of 99 to 104 ps), so
+the figures at typical and fast_hot are twice those without the 0.1 ns points
+(98.7 and 43.5 ps in the CI run of 6490519). TAIL moves by 102, 151 and
+97 mV at the edges of a 1 ns pulse at typical, slow_cold and fast_hot, and the
+S device passes under 0.01 nA with PULSE low (`pulse_charge`). The rail dip
+rose from 34 to 41 mV with the rate timer's 19 flip-flops on the switched
+rail. VCM stays within the plan's target of 20 mV of VDDA/2 (a design target, not a
 limit of the specification): 1.9, 4.1 and 1.6 mV (`wakeup`).
 
 ### 3.4 Model
@@ -201,35 +209,31 @@ de-integration removes (I + I_leak) per unit time, and at strobe j the
 comparator reads the charge at t_j less its delay against C times its
 threshold, both from `comparator_hold`. Each model bench characterises what it
 needs itself. The model is compared with the transistors inside `conversion`
-at 50 %, whose block runs go beside the transistor conversion as a second
-process, and the model converts the same duty after it. In the CI run below
-the comparison was still the separate bench `model_agreement`, which
-converted 50 % on transistors a second time. The table below gives the
-figures of that run.
+at 50 %, whose block runs (charge at 0.1 ns edges and comparator) go beside
+the transistor conversion as a second process, and the model converts the
+same duty after it. `model_linearity` characterises the charge from PULSE
+edges of 0.05 and 0.1 ns, the ends of the accepted range, and keeps the worse
+DNL. The table below gives the figures of the CI run.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | model code at 50 % / transistor code | 128 / 128 | 128 / 129 | 128 / 128 |
-| DNL, worst (LSB), at code | 0.52, 1 | 0.79, 1 | 0.11, 1 |
-| CPU of model_agreement (s) | 2155 | 2193 | 2232 |
-
-A `signoff sim` of the merged bench at typical and 50 % (commit 303e41a,
-integrator core extracted) read 128 from both the model and the transistors.
-The plate and comparator errors were 0.18 and 0.21 LSB in the model and
-0.16 and 0.17 LSB on transistors. The bench used 991 s of CPU in 858 s of
-wall time, of which 829 s went to the transistor conversion, 157 s to
-`model_charge` and 5 s to `comparator_hold` beside it, and under 1 s to the
-model.
+| model plate error at 50 % (LSB) | 0.18 | 0.43 | -0.06 |
+| DNL at 0.05 / 0.1 ns edges (LSB), at code 1 | 0.52 / 0.52 | 0.79 / 0.79 | 0.10 / 0.11 |
+| CPU of the conversion at 50 %, with its block runs (s) | 1126 | 1149 | 1160 |
+| CPU of model_linearity (s) | 639 | 698 | 682 |
 
 Over 30 mismatch samples at typical the worst code error over 6.25, 50 and
-93.75 % was 0 in 20 samples and 1 in 10.
+93.75 % was 0 in 20 samples and 1 in 10. Each sample gives the model its own
+shrink of a 0.1 ns pulse, a 0.1 ns gap and 3.125 and 25 ns pulses and gaps
+from `mismatch_pulse`, so mismatch bends both ends of the transfer.
 
 ### 3.5 Schematic against extracted core
 
 The core's schematic has no wire loads since it was drawn. The schematic
 figures below come from `signoff sim --schematic` runs of commit 432e91f at
 the three corners, whose netlists this commit keeps, and the extracted ones
-from the CI run of 6490519.
+from the CI run of 22d6f82.
 
 | Figure | Netlist | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
