@@ -337,13 +337,13 @@ models.
    both in the scratch deck. The row still misses at every corner.
    ``pulse_charge`` with this driver reads:
 
-   ========= ========= ============= ============= ============ ==============
+   ========= ========= ============= ============= ============= ==============
    corner    spread    0.1 ns pulse  0.1 ns gap    worst of rest TAIL, 1 ns
-   ========= ========= ============= ============= ============ ==============
-   slow_cold 362.2 ps  +100.0 ps     -100.0 ps     -210.2 ps    47.6 mV
-   typical   199.6 ps  +99.6 ps      -100.0 ps     -81.1 ps     14.9 mV
-   fast_hot  186.0 ps  +87.6 ps      -98.4 ps      -23.3 ps     42.4 mV
-   ========= ========= ============= ============= ============ ==============
+   ========= ========= ============= ============= ============= ==============
+   slow_cold 362.2 ps  +100.0 ps     -100.0 ps     -210.2 ps     47.6 mV
+   typical   199.6 ps  +99.6 ps      -100.0 ps     -81.1 ps      14.9 mV
+   fast_hot  186.0 ps  +87.6 ps      -98.4 ps      -23.3 ps      42.4 mV
+   ========= ========= ============= ============= ============= ==============
 
    The previous driver, to which the netlist has returned (3.21), reads
    402.9, 198.4 and 147.1 ps at slow_cold, typical and fast_hot on the same
@@ -616,6 +616,19 @@ models.
    ``signoff sim`` at typical, and the ``powerdown_entry`` rows now follow
    the review cases so that ``chip_wake`` starts ahead of them.
 
+
+5.5 CI at 70 minutes
+   The CI run of commit 22d6f82 took 4,213 s against the aim of an hour. The
+   spec check of pwdc packed into 3,000 s on eight workers, and the faults
+   followed it for 1,163 s. The pulse-buffer fault reruns ``model_linearity``
+   at every corner, two corners at a time, and ``model_linearity`` had just
+   doubled its charge runs to cover both ends of the PULSE edge range, one
+   edge after the other (about 11 minutes a corner). The two edges, and the
+   model's sweeps at them, now run in parallel threads, and each deck run
+   reaps its own ngspice so that its CPU is read apart from the other runs.
+   A ``model_linearity`` run at slow_cold then took 4.8 minutes of wall time
+   and 574 s of CPU, with the same DNL of 0.7891 LSB. The CI run of commit 51832e5 then took
+   3,534 s, with faults of 570 s, and every row kept its figure.
 
 6. Benches
 ==========

@@ -295,9 +295,9 @@ row in ``signoff/pending`` is given.
        the sign-off started.
      - No landing on a new machine
      - ``make setup`` installs every package that the code imports.
-     - The CI run of commit 22d6f82 in a fresh clone, with ``python3`` from a
-       virtual environment that held pip alone and an empty HOME (README
-       section 3.7).
+     - The CI runs of commits 22d6f82 and 51832e5 in fresh clones, with
+       ``python3`` from a virtual environment that held pip alone and an
+       empty HOME (README section 3.7).
    * - X2
      - CI took 6,990 s of its 7,200 s, and the 50 % conversion ran twice a
        corner.
@@ -385,5 +385,5 @@ row in ``signoff/pending`` is given.
      - CI time
      - The characterisation runs beside the conversion as a second process.
        The two-core limit is written in the README.
-     - The CI run's wall time and the CPU of each bench (README section
+     - The CI runs' wall times and the CPU of each bench (README section
        3.7).

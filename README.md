@@ -100,7 +100,8 @@ Every figure in the tables of sections 3.1 to 3.4 comes from one run of
 `.ci/run` in a clean clone of commit 22d6f82 with an empty HOME and `python3`
 from a virtual environment that held pip alone, which runs `signoff run` on
 both configurations in `signoff/`. Every transistor figure equals that of the
-CI run of commit 6490519, whose analog netlists this commit keeps. The integrator core is
+CI run of commit 6490519, whose analog netlists this commit keeps, and the CI
+run of commit 51832e5 gave every row the same figure again. The integrator core is
 extracted from its layout (capacitance only) and every other block is on the
 schematic with estimated wire loads. The corners are typical (tt, 1.20 V,
 27 C), slow_cold (ss, 1.08 V, -40 C, MIM -10 %) and fast_hot (ff, 1.32 V,
@@ -295,36 +296,48 @@ The table below gives their figures. No block stopped working there.
 
 ### 3.7 CI time
 
-The CI run above took 6,990 s (117 minutes) of wall time on eight cores with
-eight workers, exit 0, with `SIGNOFF PASS` for integrator_core and
-`SIGNOFF OPEN` for pwdc (the DNL, the pulse shrink spread and the model fault
-that the DNL row cannot yet show caught). Nothing else ran on the machine. The
-spec check of pwdc took 5,849 s and its three faults 1,074 s. The same decks
-used 15 to 25 % more CPU than in the CI run of f0bb138 (a conversion at 50 %
-inside `model_agreement` 1,763 s against 1,533 s), so the machine's speed
-varies between runs. Two changes after this run shorten its tail, which was
-the three `chip_wake` states (about 21 minutes each, started 76 minutes in)
-followed by the faults (18 minutes, of which the DNL fault's three
-`model_linearity` runs took all but 3). Benches start in row order, so the
-`powerdown_entry` rows now follow the review cases and `chip_wake` starts
-first, and `chip_wake` now stops 0.15 us after BUSY (2.6 us in place of
-3.1 us). A `signoff sim` of the three `chip_wake` states at typical with the
-new stop gave the same figures (22 edges, 0.0004 V, 41.2 mV) with 1,027 to
-1,076 s of CPU against 1,203 to 1,279 s in the CI run. The whole CI was not run
-again after these changes. A larger step cap on the
-conversions does not help: a run at typical and 6.25 % with a 5 ns cap had
-used 951 s of CPU without ending, against 1,063 s for the whole conversion
-with 2 ns (design notes 6.4), because the pulse and clock edges set the time
-points. It was stopped there.
+The CI run of commit 22d6f82 took 4,213 s (70 minutes) of wall time on eight
+cores with eight workers, exit 0, with `SIGNOFF PASS` for integrator_core and
+`SIGNOFF OPEN` for pwdc. Nothing else ran on the machine. The spec check of
+pwdc took 3,000 s and its three faults 1,163 s, of which the pulse-buffer
+fault took all but about 3 minutes, because it runs `model_linearity` at
+every corner, two corners at a time, and each run characterised its two
+PULSE edges one after the other. Commit 51832e5 runs the two edges, and the
+model's sweeps at them, in parallel, which took a `model_linearity` run at
+slow_cold from about 11 to 4.8 minutes of wall time (`signoff sim`, 574 s of
+CPU). A second CI run, of commit 51832e5 in a fresh clone from the same kind
+of virtual environment, took 3,534 s (58.9 minutes), exit 0, with a spec
+check of 2,908 s and faults of 570 s, and gave every row the same figure as
+the run of 22d6f82.
 
-Since that run the 50 % conversion runs once a corner. The comparison with
-the model moved into `conversion`, whose block runs go beside the transistor
-conversion as a second process. At typical the merged bench used 991 s of
-CPU and 858 s of wall time in a `signoff sim` (section 3.4), where the CI
-run spent 2,155 s in `model_agreement` on top of the conversion's own 50 %
-run. Trapezoidal integration would cut a conversion's CPU by 20 to 37 %,
-but it moved the figures and is not used (design notes 6.9). The whole CI
-was not run again after these changes.
+The table below gives the CPU of each bench in the run of 22d6f82. Commands
+print their own CPU, and the wall time of a deck bench stands in for its
+CPU, because each ngspice run has one thread.
+
+| Bench | Runs | Each (s) | Total (CPU-min) |
+|---|---|---|---|
+| conversion at 6.25 % | 3 | 614 to 657 | 32 |
+| conversion at 50 %, with the model's block runs beside it | 3 | 1,126 to 1,160 | 57 |
+| conversion at 93.75 % | 3 | 1,218 to 1,440 | 65 |
+| chip (conversion and logic window) | 1 | 1,678 | 28 |
+| chip_wake | 3 | 719 to 745 | 37 |
+| model_mismatch | 30 | 134 on average, 151 at most | 67 |
+| model_linearity | 3 | 639 to 698 | 34 |
+| powerdown | 3 | 533 to 639 | 29 |
+| pulse_charge | 3 | 287 to 341 | 16 |
+| powerdown_entry | 3 | 158 to 181 | 9 |
+| wakeup, integrator_ac, loops_ac, comparator_noise, comparator_hold | 15 | 7 to 133 | 12 |
+| logic_bench, reset_test, flow | 3 | 8, 19 and 127 | 3 |
+| faults (logic, Miller capacitor, pulse buffer) | 3 | about 9, 270 and 1,950 | 37 |
+
+The total is about 425 CPU-minutes. On eight cores the spec check packs
+into about 50 minutes, and the faults follow it. A machine with two cores
+needs at least 213 minutes of wall time for the same runs, so it cannot run
+CI inside its 120 minutes. Only faster conversions would change that, and
+trapezoidal integration, which saved 20 to 37 % of a conversion's CPU, moved
+the figures and lost the comparator's state at slow_cold (design notes 6.9).
+A larger step cap does not help either (design notes 6.4), because the pulse
+and clock edges set the time points.
 
 ## 4 Getting started
 
