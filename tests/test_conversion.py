@@ -88,7 +88,7 @@ def test_edge_garbled_fails():
 def blocks_folder(tmp_path, log, parameters=True):
     shutil.copy(CASES / log, tmp_path / "command.log")
     if parameters:
-        (tmp_path / "model_parameters.txt").write_text("current 4.5e-07\n")
+        (tmp_path / "model_parameters_0p1ns.txt").write_text("current 4.5e-07\n")
     return tmp_path
 
 
@@ -101,7 +101,7 @@ def test_model_parameters_known_answer(tmp_path):
 def test_model_parameters_failed_or_missing_fails(tmp_path):
     with pytest.raises(RuntimeError, match="timestep too small"):
         conversion.model_parameters(blocks_folder(tmp_path, "model_blocks_failed_log.txt"))
-    (tmp_path / "model_parameters.txt").unlink()
+    (tmp_path / "model_parameters_0p1ns.txt").unlink()
     with pytest.raises(OSError):
         conversion.model_parameters(blocks_folder(tmp_path, "model_blocks_log.txt", parameters=False))
 

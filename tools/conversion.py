@@ -19,6 +19,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import chip_bench  # noqa: E402
 import chip_run  # noqa: E402
+import model_blocks  # noqa: E402
 import model_run  # noqa: E402
 
 ROOT = chip_run.ROOT
@@ -80,7 +81,7 @@ def model_parameters(folder):
     if error := re.search(r"(?m)^Error: .*", log):
         raise RuntimeError(f"model block runs: {error[0][7:]}")
     seconds = chip_bench.figures(log, ["charge_cpu_s", "comparator_cpu_s"])
-    return (folder / "model_parameters.txt").read_text(), seconds
+    return (folder / f"model_parameters_{model_blocks.edge_label(model_blocks.EDGE)}.txt").read_text(), seconds
 
 
 # ------------------------------------------------------------------------------
@@ -105,9 +106,9 @@ def convert(folder, duty, edge):
     if not COSIM.exists():
         raise RuntimeError(f"missing {COSIM} (make cosim)")
     params = [f"duty={duty!r}"] + ([f"edge={edge}"] if edge else [])
-    before = model_run.cpu_seconds()
-    text = chip_run.run(DECK, folder, params)
-    return printed(text), model_run.cpu_seconds() - before
+    usage = {}
+    text = chip_run.run(DECK, folder, params, usage=usage)
+    return printed(text), usage["cpu_s"]
 
 
 def main(argv=None):

@@ -5,7 +5,7 @@
 """python3 tools/model_blocks.py FOLDER
 
 Runs the charge bench at 0.1 ns source edges and the comparator bench at the
-corner in FOLDER, writes FOLDER/model_parameters.txt and prints the CPU
+corner in FOLDER, writes FOLDER/model_parameters_0p1ns.txt and prints the CPU
 seconds of each run.
 """
 import concurrent.futures
@@ -115,8 +115,8 @@ def comparator_run(folder):
 
 def characterise(folder, edges=(EDGE,)):
     """Charge runs at each source edge and one comparator run at the corner,
-    all in parallel. Returns the model's parameter text by edge and the CPU seconds of the
-    runs, the charge runs' by edge."""
+    all in parallel. Returns the model's parameter text by edge and the CPU
+    seconds of the runs, the charge runs' by edge."""
     folder = pathlib.Path(folder)
     with concurrent.futures.ThreadPoolExecutor(1 + len(edges)) as pool:
         comparator = pool.submit(comparator_run, folder / "comparator_hold")
@@ -137,10 +137,8 @@ def main(argv=None):
     if len(argv) != 1:
         print(__doc__)
         return 2
-    folder = pathlib.Path(argv[0])
     try:
-        parameters, seconds = characterise(folder)
-        (folder / "model_parameters.txt").write_text(parameters[EDGE])
+        _, seconds = characterise(argv[0])
     except (OSError, RuntimeError, ValueError) as error:
         print(f"Error: {error}")
         return 1
