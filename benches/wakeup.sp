@@ -2,8 +2,10 @@
 * ==============================================================================
 * wakeup.sp : integrator settling and VCM after PD release
 * ==============================================================================
-* PD falls at 1 us with the clock running and CONVERT low, so the sequencer
-* wakes and then idles in reset. tools/settle.py reads the integrator output.
+* The run starts from the power-down operating point. PD falls at 1 us with
+* the clock running and CONVERT low, so the sequencer wakes and then idles in
+* reset. tools/settle.py reads the integrator output against its mean over the
+* last 0.5 us, which must move by under 0.1 mV from the 0.5 us before it.
 .include ../spice/pwdc_core.sp
 
 .param t_release=1u
@@ -45,9 +47,9 @@ adac [d_window d_deint d_strobe d_phi_a d_phi_b d_reset_switch d_auto_zero]
 .model to_analog  dac_bridge(out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n)
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pwdc_control.vvp"]
 
-.tran 1n 5u
-.meas tran vcm_error_mv find par('abs(v(xcore.vcm) - vdd/2)*1000') at=4.9u
-.meas tran out_v find v(xcore.out) at=4.9u
+.tran 1n 10u
+.meas tran vcm_error_mv find par('abs(v(xcore.vcm) - vdd/2)*1000') at=9.9u
+.meas tran out_v find v(xcore.out) at=9.9u
 
 .control
 run

@@ -77,6 +77,21 @@ def test_duty_missing_or_garbled_fails(environment, message):
         conversion.duty_of(environment)
 
 
+def test_held_level_known_answer():
+    assert conversion.held_of({}) is None
+    assert conversion.held_of({"SIGNOFF_HELD": "0.05"}) == 0.05
+    assert conversion.held_cards(None) == []
+    card, = conversion.held_cards(0.05)
+    assert card.startswith(".ic ")
+    assert card.split()[1:] == [f"v(xcore.xcmp.{node})=0.05" for node in ["gp", "gn", "g2p", "g2n", "kp", "kn"]]
+
+
+@pytest.mark.parametrize("text, message", [("low", "not a number"), ("5", "outside"), ("-1", "outside")])
+def test_held_level_garbled_or_out_of_range_fails(text, message):
+    with pytest.raises(ValueError, match=message):
+        conversion.held_of({"SIGNOFF_HELD": text})
+
+
 def test_edge_garbled_fails():
     with pytest.raises(ValueError, match="not a time"):
         conversion.edge_of({"SIGNOFF_EDGE": "0.1n; .end"})

@@ -47,6 +47,33 @@ def test_settle_unsettled_end_fails():
         settle.settling_time(times, values, 1e-6, 1e-3, 0.2e-6)
 
 
+def test_window_mean_weights_time_not_samples():
+    # 0 V for 1 us in one step, then 1 V sampled densely for 1 us: the mean is 0.5, not near 1
+    times = [0.0, 1e-6] + [1e-6 + index * 1e-8 for index in range(1, 101)]
+    values = [0.0, 0.0] + [1.0] * 100
+    times[2], values[2] = 1e-6 + 1e-12, 1.0
+    assert settle.window_mean(times, values, 0.0, 2e-6) == pytest.approx(0.5, abs=1e-5)
+    assert settle.window_mean(times, values, 0.5e-6, 1e-6) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_settle_level_still_moving_is_not_final():
+    # tau 1 us from 1 us: ended at 10 us the last two 0.5 us means differ by about 0.05 mV,
+    # under 0.1 mV; ended at 5 us they differ by about 1 mV
+    times, values = exponential(1e-6, 0.5, 1e-6, 10e-6)
+    seconds, _ = settle.settling_time(times, values, 1e-6, 1e-3, 0.5e-6, drift=1e-4)
+    assert seconds == pytest.approx(1e-6 * math.log(0.5 / 1e-3), rel=0.02)
+    short_times, short_values = exponential(1e-6, 0.5, 1e-6, 5e-6)
+    with pytest.raises(ValueError, match="not final"):
+        settle.settling_time(short_times, short_values, 1e-6, 1e-2, 0.5e-6, drift=1e-4)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_settle_drift_either_sign(rising):
+    times, values = exponential(1e-6, 0.5, 1e-6, 5e-6, rising)
+    with pytest.raises(ValueError, match="not final"):
+        settle.settling_time(times, values, 1e-6, 1e-2, 0.5e-6, drift=1e-4)
+
+
 def test_settle_missing_and_garbled_input(tmp_path):
     assert settle.main([str(tmp_path / "absent.txt"), "--start", "0", "--tolerance", "1e-3"]) == 1
     garbled = tmp_path / "garbled.txt"

@@ -6,7 +6,10 @@
 
 Runs benches/conversion.sp at SIGNOFF_DUTY (SIGNOFF_EDGE sets the pulse
 edges) in FOLDER, $SIGNOFF_DIR under signoff, and at 50 % compares the model
-with it. Exits non-zero when a run or a reading fails.
+with it. SIGNOFF_HELD, in volts, starts the run from a power-down state in
+which the comparator's six held nodes sit at that level: the operating point
+holds them there and they are free from time 0, 300 ns before PD release.
+Exits non-zero when a run or a reading fails.
 """
 import math
 import os
@@ -30,6 +33,8 @@ FIGURES = ["code", "code_error_lsb", "plate_error_lsb", "comparator_error_lsb"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
 EDGE = re.compile(r"^(?:\d+\.?\d*|\.\d+)(?:e-?\d+)?[fpnu]?$", re.I)
+HELD_NODES = ["gp", "gn", "g2p", "g2n", "kp", "kn"]
+HELD_RANGE = (-0.3, 1.5)
 
 
 # ------------------------------------------------------------------------------
@@ -58,6 +63,28 @@ def edge_of(environment):
     if text is not None and not EDGE.match(text):
         raise ValueError(f"SIGNOFF_EDGE reads {text!r}, not a time")
     return text
+
+
+def held_of(environment):
+    """The held nodes' starting level in volts, or None for the bench's own
+    power-down operating point."""
+    text = environment.get("SIGNOFF_HELD")
+    if text is None:
+        return None
+    try:
+        level = float(text)
+    except ValueError:
+        raise ValueError(f"SIGNOFF_HELD reads {text!r}, not a number of volts") from None
+    if not HELD_RANGE[0] <= level <= HELD_RANGE[1]:
+        raise ValueError(f"SIGNOFF_HELD {text} V is outside {HELD_RANGE[0]} to {HELD_RANGE[1]} V")
+    return level
+
+
+def held_cards(level):
+    """The .ic cards that start the comparator's held nodes at level."""
+    if level is None:
+        return []
+    return [" ".join([".ic"] + [f"v(xcore.xcmp.{node})={level:g}" for node in HELD_NODES])]
 
 
 def printed(text):
@@ -101,13 +128,13 @@ def stop(process):
         process.wait()
 
 
-def convert(folder, duty, edge):
+def convert(folder, duty, edge, held=None):
     """The transistor conversion: its printed figures and CPU seconds."""
     if not COSIM.exists():
         raise RuntimeError(f"missing {COSIM} (make cosim)")
     params = [f"duty={duty!r}"] + ([f"edge={edge}"] if edge else [])
     usage = {}
-    text = chip_run.run(DECK, folder, params, usage=usage)
+    text = chip_run.run(DECK, folder, params, cards=held_cards(held), usage=usage)
     return printed(text), usage["cpu_s"]
 
 
@@ -116,12 +143,12 @@ def main(argv=None):
     folder = pathlib.Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "build/conversion")).resolve()
     blocks = None
     try:
-        duty, edge = duty_of(os.environ), edge_of(os.environ)
+        duty, edge, held = duty_of(os.environ), edge_of(os.environ), held_of(os.environ)
 
         # Blocks beside the conversion, at 50 % only
         if duty == MODEL_DUTY:
             blocks = start_blocks(folder / "model_blocks")
-        figures, conversion_seconds = convert(folder / "conversion", duty, edge)
+        figures, conversion_seconds = convert(folder / "conversion", duty, edge, held)
         for name, value in figures.items():
             print(f"{name} = {value}")
         print(f"conversion_cpu_s = {conversion_seconds:.0f}")
