@@ -71,6 +71,7 @@ clv valid 0 20f
 * Only the vectors that the measurements read
 .save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 +     v(deint) v(xcore.az) v(xcore.cap_n) v(xcore.cap_p) v(xcore.xcmp.gp) v(xcore.xcmp.gn)
++     v(xcore.xcmp.vb) v(xcore.xcmp.g2p) v(xcore.xcmp.g2n) v(xcore.xcmp.kp) v(xcore.xcmp.kn)
 
 .tran 0.5n {tstop} 0 {tmax}
 .csparam vdd={vdd}
@@ -85,6 +86,25 @@ let plate = v(xcore.cap_n) - v(xcore.cap_p)
 let gate = v(xcore.xcmp.gp) - v(xcore.xcmp.gn)
 .endc
 .include measure_fraction.inc
+
+* held nodes against VB as auto-zero ends
+.control
+let held_at = t_az_open - 2e-9
+let gp_from_vb = 1e3*(v(xcore.xcmp.gp) - v(xcore.xcmp.vb))
+let gn_from_vb = 1e3*(v(xcore.xcmp.gn) - v(xcore.xcmp.vb))
+let g2p_from_vb = 1e3*(v(xcore.xcmp.g2p) - v(xcore.xcmp.vb))
+let g2n_from_vb = 1e3*(v(xcore.xcmp.g2n) - v(xcore.xcmp.vb))
+let kp_from_vb = 1e3*(v(xcore.xcmp.kp) - v(xcore.xcmp.vb))
+let kn_from_vb = 1e3*(v(xcore.xcmp.kn) - v(xcore.xcmp.vb))
+meas tran held_gp_mv find gp_from_vb at=$&held_at
+meas tran held_gn_mv find gn_from_vb at=$&held_at
+meas tran held_g2p_mv find g2p_from_vb at=$&held_at
+meas tran held_g2n_mv find g2n_from_vb at=$&held_at
+meas tran held_kp_mv find kp_from_vb at=$&held_at
+meas tran held_kn_mv find kn_from_vb at=$&held_at
+meas tran vb_az_v find v(xcore.xcmp.vb) at=$&held_at
+.endc
+
 * Batch mode would run the analysis again after the control blocks.
 .control
 quit

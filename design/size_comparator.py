@@ -31,13 +31,26 @@ C_SECOND = 2e-12
 C_LATCH = 2e-12
 C_BAND = 14e-15          # second-stage output, bounds the noise bandwidth
 
-# Held-gate level: a copy of the input device over a resistor
-VB_TOP = 400e3
-VB_BOTTOM = 180e3
-VB_COPY_W, VB_COPY_L = 1.0, 0.25
+# Held-gate level: a copy of the input device over a resistor. The level needs
+# 1.4 uA, and the string runs at ten times that to recharge the held nodes
+# within Wake.
+VB_SCALE = 10
+VB_TOP = 400e3 / VB_SCALE
+VB_BOTTOM = 180e3 / VB_SCALE
+VB_COPY_W, VB_COPY_L = 1.0 * VB_SCALE, 0.25
+VB_SWITCH_W = 0.5 * VB_SCALE
+
+# Auto-zero switches, NMOS alone. Near VB at slow_cold they barely conduct
+# (0.15u x 0.5u read 860 kohm), but each micron of width adds about 2.7 pA of
+# drain-edge tunnelling between a lifted and a level held gate at fast_hot.
+# The later stages divide that droop by the gain in front of them, so their
+# switches are wider. Longer devices have the lower threshold in this kit.
+SWITCH_AZ_L = 1.0
+SWITCH_AZ_W = 0.3        # first stage
+SWITCH_SECOND_W = 0.6    # divided by the first gain
+SWITCH_LATCH_W = 1.0     # divided by both gains
 
 MIRROR_L, MIRROR_GMID = 1.0, 18.0
-SWITCH_AZ_L, SWITCH_AZ_W = 0.5, 0.15
 SWITCH_L = 0.13
 LOGIC_N, LOGIC_P = 0.3, 0.6
 
@@ -59,9 +72,12 @@ def design():
         "XMB6":  {"w": VB_COPY_W, "l": VB_COPY_L},
         "XR1":   {"l": length(VB_TOP)},
         "XR2":   {"l": length(VB_BOTTOM)},
+        "XMB5":  {"w": VB_SWITCH_W, "l": SWITCH_L},
         "XM1":   {"w": input1, "l": INPUT_L},
         "XR6":   {"l": length(load1)},
         "XM7":   {"w": SWITCH_AZ_W, "l": SWITCH_AZ_L},
+        "XM17":  {"w": SWITCH_SECOND_W, "l": SWITCH_AZ_L},
+        "XM21":  {"w": SWITCH_LATCH_W, "l": SWITCH_AZ_L},
         "XM11":  {"w": input2, "l": INPUT_L},
         "XR8":   {"l": length(load2)},
         "XC1":   {"w": side(C_INPUT), "l": side(C_INPUT)},
@@ -82,14 +98,17 @@ def design():
         "XMI1":  {"w": LOGIC_P, "l": SWITCH_L},
         "XMI2":  {"w": LOGIC_N, "l": SWITCH_L},
         "XMP2":  {"w": LOGIC_N, "l": SWITCH_L},
+        "XMZ1":  {"w": LOGIC_P, "l": SWITCH_L},
+        "XMZ3":  {"w": LOGIC_N, "l": SWITCH_L},
     }
     pairs = {"XM2": "XM1", "XR7": "XR6", "XM9": "XM7", "XM12": "XM11", "XR9": "XR8",
-             "XM17": "XM7", "XM19": "XM7", "XM21": "XM7", "XM23": "XM7",
+             "XM19": "XM17", "XM23": "XM21",
              "XC2": "XC1", "XC4": "XC3", "XC6": "XC5", "XC8": "XC7",
              "XML4": "XML3", "XML6": "XML5", "XML8": "XML7", "XML10": "XML9", "XML11": "XML9", "XML12": "XML9",
              "XMS3": "XMS1", "XMS4": "XMS2", "XMS5": "XMS1", "XMS6": "XMS1", "XMS7": "XMS2", "XMS8": "XMS2",
              "XMS9": "XMS1", "XMS10": "XMS2", "XMS11": "XMS1", "XMS12": "XMS2", "XMI3": "XMI1", "XMI4": "XMI2",
-             "XMO2": "XMO1", "XMO4": "XMO3"}
+             "XMO2": "XMO1", "XMO4": "XMO3",
+             "XMZ2": "XMZ1", "XMZ4": "XMZ3", "XMZ5": "XMZ1", "XMZ6": "XMZ3"}
     for name, twin in pairs.items():
         sizes[name] = dict(sizes[twin])
 

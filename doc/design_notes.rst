@@ -129,44 +129,82 @@ models.
    each seed and stays out of CI.
 
 
-2.13 Open: held nodes float in power-down
-   In power-down the auto-zero switches are off and the comparator's six held
-   nodes float, so their level at PD release follows from the run before.
-   In one ``wakeup`` run at slow_cold they started at 0.07 V, the plates'
-   fall at release took them below ground, and the auto-zero switches pulled
-   VB down to -0.24 V, after which its 400 kohm source needed several us to
-   recover (note 4.18). Every CI run with the present core recovered within
-   Wake, but nothing holds those nodes in power-down. A power-down switch to
-   VB on each held node, and a VB buffered against the switches' charge, are
-   the planned fix.
+2.13 Held nodes floated in power-down
+   In power-down the auto-zero switches were open and the comparator's six
+   held nodes floated, so their level at PD release followed from the run
+   before. In one ``wakeup`` run at slow_cold they started at 0.07 V, the
+   plates' fall at release took them below ground, and the auto-zero
+   switches pulled VB down to -0.24 V, after which its 400 kohm source needed
+   several us to recover (note 4.18).
 
-   That fix was simulated and not taken. An NMOS switch to VB closed by PD
-   on each held node, a PMOS pulling VB to VDDA in power-down and a VB string
-   at 5.6 uA (100 kohm, a 4 um copy and 45 kohm) kept VB above 0.28 V after
-   1 us of power-down from held nodes at 0.07 V in a scratch ``wakeup`` at
-   slow_cold (-0.24 V before), but VB read only 0.60 V against 0.65 V at the
-   end of Reset, because the NMOS switches lift the held nodes only to VDDA
-   less a threshold. Started near 1.1 V, the held pairs settled slowly from
-   above VB (KP - KN 2.46 mV at the end of Reset). ``wakeup`` at slow_cold
-   read 0.80 us (0.66 us before) and ``comparator_hold`` 0.118 mV at
-   fast_hot (0.109 mV before). Sample 22 of 30 of ``mismatch_comparator`` at
-   typical stopped with a time step too small, while the same seed ends with
-   the 400 kohm string, and a stopped sample fails the mismatch row.
+   A first fix was simulated and not taken. An NMOS switch to VB closed by
+   PD on each held node, a PMOS pulling VB to VDDA in power-down and a VB
+   string at 5.6 uA (100 kohm, a 4 um copy and 45 kohm) kept VB above 0.28 V
+   after 1 us of power-down from held nodes at 0.07 V in a scratch
+   ``wakeup`` at slow_cold, but VB read only 0.60 V against 0.65 V at the end
+   of Reset, and sample 22 of 30 of ``mismatch_comparator`` at typical
+   stopped with a time step too small.
 
-2.14 Open: comparator held low after power-down at slow_cold
+   The same cause also lengthened the wake-up. From the power-down operating
+   point at slow transistors, 1.08 V and 125 C, the held gates sat at 0.34 to
+   0.48 V, auto-zero pulled VB down to below 0.2 V, and the current of the
+   held gates following VB through the 3 pF input capacitors held OUT off its
+   reset level: ``wakeup`` read 2.34 us at slow_cold with temp 125
+   (``signoff sim``, extracted core, row ``case_wake_slow_hot``).
+
+   The auto-zero switches now close in power-down as well (AZ_HOLD, AZ or PD
+   on VDDA), and the open string leaves VB at VDDA there, so every held node
+   starts each wake-up from a threshold or less below VDDA, whatever the run
+   before left on it. No device of the tie draws current in power-down. The
+   string runs at 14 uA (40 kohm, ten copies of the diode and 18 kohm), so
+   VB recovers from the charge that the held nodes take at release within
+   Wake. The 5 um power-down switch of the string leaks about 43 nA at
+   fast_hot. With the switch sizes of note 2.15, ``signoff sim`` on the
+   extracted core gave a wake-up of 1.07, 0.65 and 0.89 us at typical,
+   slow_cold and fast_hot, and 0.94 us at slow_cold with temp 125.
+
+2.14 Comparator held low after power-down at slow_cold
    Started from a power-down state with GP, GN, G2P and G2N at 0.03 to
-   0.07 V and the switched rail at 0.35 V, ``conversion`` at slow_cold read
-   code 0 at 6.25, 50 and 93.75 % under trapezoidal integration (note 6.9),
-   and at 6.25 % under gear with that state set by .ic in a scratch deck.
-   Short scratch runs from both states showed the bias, VCM and integrator
-   at the same levels 0.7 us after PD release, and the plates integrating
-   alike. GP and GN, however, rose only to 0.15 V and stayed there through
-   auto-zero (0.65 V from the state of the CI runs), KP and KN sat together
-   at 0.118 V, and the comparator decided at the first strobe. In note 2.13
-   VB recovered within several us from held nodes at 0.07 V, but here the
-   comparator had not recovered by its first strobe, 28 us after release.
-   ``wakeup`` reads the integrator alone and cannot show it. Open: the
-   power-down switches of note 2.13 were not tried against this state.
+   0.07 V, ``conversion`` at slow_cold read code 0 at 6.25, 50 and 93.75 %
+   under trapezoidal integration (note 6.9), and at 6.25 % under gear with
+   that state set by .ic. GP and GN rose only to 0.15 V and stayed there
+   through auto-zero, KP and KN sat together at 0.118 V, and the comparator
+   decided at the first strobe. VB had to recharge about 14 pF of held nodes
+   through 400 kohm, a time constant near 5.6 us, within the 2.4 us of Wake
+   and Reset. The row ``case_held_low_conversion`` starts the six held nodes
+   at 0.05 V by .ic, 300 ns before PD release, and read code 0 (16 LSB) at
+   slow_cold and 6.25 % on the old comparator. With the fix of note 2.13 it
+   reads code 16 with a plate error of 0.25 LSB (``signoff sim``, extracted
+   core). As auto-zero ends, VB is still 15 mV below its final level and
+   every held node lies within 15.4 mV below VB, with GP - GN at 0.01 mV.
+   The VB string at 15 and 20 times the level's current, in place of ten,
+   brought the held nodes within 10.3 and 6.3 mV of VB (VB 4.6 and 1.6 mV
+   low) for another 8 and 17 uW, and the rest is the narrow switches of note
+   2.15, so the string stays at ten.
+
+2.15 Wide auto-zero switches drooped the held gates
+   Near VB at slow_cold an NMOS switch sees only 0.43 V of gate drive above
+   its source, and 0.15u x 0.5u conducted 860 kohm at 0.63 V. The first cut
+   of note 2.13 used 4u x 1u on GP and GN and 2u x 1u on the later held
+   nodes (12 and 30 kohm), and every held node sat within 2 mV of VB at the
+   end of Reset at slow_cold. ``comparator_hold`` at fast_hot, however, read
+   0.268 mV against 0.14 mV (0.109 mV before). The drain edge of an off NMOS
+   tunnels into its grounded gate, about 1.5 pA per um at 0.63 V and 4.1 pA
+   per um at 0.93 V at fast_hot, so a gate lifted by the plates droops faster
+   than a level one. With all six switches at 0.3, 0.5 and 1 um the residual
+   read 0.113, 0.125 and 0.152 mV. The switches are now 0.3 um on the first
+   stage, 0.6 um on the second and 1 um at the latch, whose droop is divided
+   by the gains in front of it, all 1 um long, because the longer device has
+   the lower threshold in this kit: 0.124 mV at fast_hot, a comparator noise
+   of 0.43 mV rms and a delay of 4.66 ns at slow_cold.
+
+   The narrow first-stage switches conduct only a few tens of nA when a
+   held gate is above VB at slow_cold, so the kick that the plates' rise
+   from their wake-up undershoot gives GP and GN recovers slowly. That keeps
+   its current into the integrator small, and the wake-up short, but leaves
+   GP and GN some mV above VB as auto-zero ends. ``conversion`` prints every
+   held node's distance from VB just before the switches open
+   (``held_offset_mv``, the largest).
 
 3. Bias, VCM and steering
 =========================
@@ -709,6 +747,17 @@ models.
    normally it used 20 to 37 % less CPU (661 s against 829 s at typical and
    50 %, 403 s against 635 s at typical and 6.25 %).
 
+
+6.10 Wake-up read before its level was final
+   ``wakeup`` took the reset level as OUT's mean 3.8 to 4.0 us after
+   release, while OUT was still moving towards its final level at slow
+   transistors and 125 C. Read that way, the slow_hot corner of ``make
+   crossed`` gave 1.61 us (schematic core). Read against the final level,
+   the same conditions gave 2.34 us before the fix of note 2.13 (``signoff
+   sim`` at slow_cold with temp 125, extracted core). The bench now runs to
+   10 us, and ``settle.py`` takes the level as the time-weighted mean of the
+   last 0.5 us and fails when it moved by 0.1 mV or more from the 0.5 us
+   before.
 
 7. Layout of the integrator core
 ================================

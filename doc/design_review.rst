@@ -327,13 +327,16 @@ row in ``signoff/pending`` is given.
      - The comparator's held nodes float in power-down, so VB collapsed at PD
        release after a low start.
      - Wrong codes after some power-down histories
-     - Every storage node at a defined level in power-down. Not built yet.
-     - ``comparator_wake_state`` in ``signoff/pending``.
+     - The auto-zero switches also close in power-down, tying every held
+       node to VB, which sits at VDDA there, and VB runs at 14 uA (design
+       notes 2.13 to 2.15).
+     - Rows ``case_held_low_conversion``, ``case_wake_slow_hot`` and
+       ``wakeup``.
    * - X6
      - About 0.65 nA of well leakage into S at fast_hot, plate error
        -0.58 LSB at 6.25 %.
      - Deterministic budget overrun
-     - NMOS-only switches on S once X5 is fixed. Not built yet.
+     - NMOS-only switches on S. Not built yet.
      - ``error_budget`` in ``signoff/pending``.
    * - X7
      - ``make chip`` stops at 30.30 us at the strobe edge before VALID.
@@ -377,8 +380,11 @@ row in ``signoff/pending`` is given.
      - S, OUT and the plates sit at VDDA in power-down, so their fall at
        release lands the held gates near ground.
      - Follows X5
-     - Defined levels on the comparator's inputs too. Not built yet.
-     - ``comparator_wake_state`` in ``signoff/pending``.
+     - The plates keep their level. The held nodes start each wake-up a
+       threshold or less below VDDA, so the plates' fall lands them below VB,
+       and the auto-zero switches and the 14 uA string bring them back within
+       Wake (design notes 2.13).
+     - Rows ``case_held_low_conversion`` and ``wakeup``.
    * - Y4
      - The merged 50 % bench becomes the long pole, and two cores cannot
        close CI.
@@ -387,3 +393,27 @@ row in ``signoff/pending`` is given.
        The two-core limit is written in the README.
      - The CI runs' wall times and the CPU of each bench (README section
        3.7).
+
+4. Review of the wake-up
+========================
+
+The wake-up was run again from the power-down operating point at slow
+transistors and 125 C, and read against a level that had stopped moving.
+The table below gives the finding in the form of the tables above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - Wake-up of 2.34 us at slow transistors and 125 C, and code 0 at
+       slow_cold after a low-held power-down, both from held nodes that VB
+       recharged through 400 kohm.
+     - Wake-up limit missed, wrong codes
+     - As X5.
+     - Rows ``case_wake_slow_hot`` and ``case_held_low_conversion``.

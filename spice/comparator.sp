@@ -14,16 +14,31 @@ XMB4  TAIL2      IB         TAIL_SW    VSS  sg13_lv_nmos w=5u l=1u ng=5 ad=1.7p 
 XMB3  TAIL_SW    PD_B       VSS        VSS  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ about 10 mV at 20 uA
 
 * ------------------------------------------------------------------------------
+* Auto-zero gate
+* ------------------------------------------------------------------------------
+* The auto-zero switches also close in power-down, so every held node is tied
+* to VB, which the open string leaves at VDDA. The held nodes then start each
+* wake-up from a threshold below VDDA, whatever the run before left on them.
+XMZ1  AZ_NOR1    AZ         VDDA       VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMZ2  AZ_NOR     PD         AZ_NOR1    VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMZ3  AZ_NOR     AZ         VSS        VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMZ4  AZ_NOR     PD         VSS        VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMZ5  AZ_HOLD    AZ_NOR     VDDA       VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMZ6  AZ_HOLD    AZ_NOR     VSS        VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* ------------------------------------------------------------------------------
 * Held-gate level
 * ------------------------------------------------------------------------------
 * Every held gate is set to VB during auto-zero. XMB6 copies an input device
 * over the tail's VDS, so VB stays between 0.62 and 0.65 V at every corner.
 * That is high enough for the tails at slow_cold and keeps the drains above a
-* lifted gate at fast_hot.
-XR1   VDDA       VB         VSS        rhigh w=0.5e-6 l=135.3e-6                                                 $ 400 kohm
-XMB6  VB         VB         VB_S       VSS  sg13_lv_nmos w=1u l=0.25u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XR2   VB_S       VB_SW      VSS        rhigh w=0.5e-6 l=60.9e-6                                                  $ 180 kohm
-XMB5  VB_SW      PD_B       VSS        VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ power-down switch
+* lifted gate at fast_hot. The string runs at ten times the current that the
+* level alone needs, because it must recharge the 14 pF of held nodes within
+* Wake after the plates fall at PD release.
+XR1   VDDA       VB         VSS        rhigh w=0.5e-6 l=13.5e-6                                                  $ 40 kohm, 14 uA at typical
+XMB6  VB         VB         VB_S       VSS  sg13_lv_nmos w=10u l=0.25u ng=10 ad=3.4p as=3.4p pd=26.8u ps=26.8u
+XR2   VB_S       VB_SW      VSS        rhigh w=0.5e-6 l=6.1e-6                                                   $ 18 kohm
+XMB5  VB_SW      PD_B       VSS        VSS  sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u   $ power-down switch, 43 nA off at fast_hot
 
 * ------------------------------------------------------------------------------
 * First stage
@@ -43,8 +58,11 @@ XR7   VDDA       OP         VSS        rhigh w=0.5e-6 l=13.5e-6                 
 
 * NMOS alone: the junction and channel of a PMOS half leaked 20 pA into the
 * held gate at fast_hot. Injection is common mode because the sides match.
-XM7   VB         AZ         GP         VSS  sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XM9   VB         AZ         GN         VSS  sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* The switch's drain edge tunnels into its grounded gate, and more so on the
+* lifted side, so the input switches stay narrow. Longer devices have the
+* lower threshold in this kit.
+XM7   GP         AZ_HOLD    VB         VSS  sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ 1 pA of edge current at fast_hot
+XM9   GN         AZ_HOLD    VB         VSS  sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ 1 pA of edge current at fast_hot
 
 * ------------------------------------------------------------------------------
 * Second stage
@@ -55,8 +73,8 @@ XM11  LP         G2N        TAIL2      VSS  sg13_lv_nmos w=0.67u l=0.13u ng=1 ad
 XM12  LN         G2P        TAIL2      VSS  sg13_lv_nmos w=0.67u l=0.13u ng=1 ad=0.2278p as=0.2278p pd=2.02u ps=2.02u $ 3.75 uA/um
 XR8   VDDA       LP         VSS        rhigh w=0.5e-6 l=40.6e-6                                                  $ 120 kohm, 0.3 V at 2.5 uA
 XR9   VDDA       LN         VSS        rhigh w=0.5e-6 l=40.6e-6                                                  $ 120 kohm, 0.3 V at 2.5 uA
-XM17  VB         AZ         G2N        VSS  sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XM19  VB         AZ         G2P        VSS  sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XM17  G2N        AZ_HOLD    VB         VSS  sg13_lv_nmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u   $ its edge current is divided by the first gain
+XM19  G2P        AZ_HOLD    VB         VSS  sg13_lv_nmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u   $ its edge current is divided by the first gain
 
 * The output capacitors bound the noise bandwidth, so the preamplifier delay
 * reaches 4.4 ns at slow_cold against its 5 ns budget.
@@ -68,8 +86,8 @@ XC8   LN         VSS        cap_cmim w=3.1e-6 l=3.1e-6                          
 * ------------------------------------------------------------------------------
 XC5   LP         KP         cap_cmim w=36.5e-6 l=36.5e-6                                                      $ 2 pF, its droop is divided by both gains
 XC6   LN         KN         cap_cmim w=36.5e-6 l=36.5e-6                                                      $ 2 pF, its droop is divided by both gains
-XM21  VB         AZ         KP         VSS  sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XM23  VB         AZ         KN         VSS  sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XM21  KP         AZ_HOLD    VB         VSS  sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ its edge current is divided by both gains
+XM23  KN         AZ_HOLD    VB         VSS  sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ its edge current is divided by both gains
 
 * ------------------------------------------------------------------------------
 * StrongARM latch

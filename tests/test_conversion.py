@@ -92,6 +92,30 @@ def test_held_level_garbled_or_out_of_range_fails(text, message):
         conversion.held_of({"SIGNOFF_HELD": text})
 
 
+def held_readings(**changes):
+    values = {"held_gp_mv": "1.5", "held_gn_mv": "1.4", "held_g2p_mv": "-0.2", "held_g2n_mv": "-0.3",
+              "held_kp_mv": "-12.5", "held_kn_mv": "-12.0"}
+    values.update(changes)
+    return {name: value for name, value in values.items() if value is not None}
+
+
+def test_held_offset_known_answer():
+    assert conversion.held_offset(held_readings()) == (-12.5, "kp")
+
+
+def test_held_offset_picks_the_largest_either_sign_and_order():
+    assert conversion.held_offset(held_readings(held_gp_mv="20", held_kp_mv="-19")) == (20.0, "gp")
+    assert conversion.held_offset(held_readings(held_gp_mv="19", held_kp_mv="-20")) == (-20.0, "kp")
+
+
+@pytest.mark.parametrize("changes, message", [({"held_g2n_mv": None}, "held_g2n_mv was not measured"),
+                                              ({"held_kn_mv": "x1"}, "held_kn_mv reads"),
+                                              ({"held_gp_mv": "nan"}, "held_gp_mv reads")])
+def test_held_offset_missing_or_garbled_fails(changes, message):
+    with pytest.raises(ValueError, match=message):
+        conversion.held_offset(held_readings(**changes))
+
+
 def test_edge_garbled_fails():
     with pytest.raises(ValueError, match="not a time"):
         conversion.edge_of({"SIGNOFF_EDGE": "0.1n; .end"})

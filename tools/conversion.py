@@ -30,6 +30,7 @@ DECK = ROOT / "benches/conversion.sp"
 COSIM = ROOT / "build/rtl/pwdc_control.vvp"
 MODEL_DUTY = 0.5
 FIGURES = ["code", "code_error_lsb", "plate_error_lsb", "comparator_error_lsb"]
+HELD_FIGURES = ["held_gp_mv", "held_gn_mv", "held_g2p_mv", "held_g2n_mv", "held_kp_mv", "held_kn_mv"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
 EDGE = re.compile(r"^(?:\d+\.?\d*|\.\d+)(?:e-?\d+)?[fpnu]?$", re.I)
@@ -101,6 +102,24 @@ def printed(text):
     return values
 
 
+def held_offset(values):
+    """The held node furthest from VB as auto-zero ends, in mV, and its name.
+    A missing or garbled reading raises ValueError."""
+    worst = None
+    for name in HELD_FIGURES:
+        if name not in values:
+            raise ValueError(f"{name} was not measured")
+        try:
+            offset = float(values[name])
+        except ValueError:
+            raise ValueError(f"{name} reads {values[name]!r}") from None
+        if not math.isfinite(offset):
+            raise ValueError(f"{name} reads {values[name]!r}")
+        if worst is None or abs(offset) > abs(worst[0]):
+            worst = (offset, name[len("held_"):-len("_mv")])
+    return worst
+
+
 def model_parameters(folder):
     """The parameter text and CPU seconds that the block runs left in folder."""
     folder = pathlib.Path(folder)
@@ -151,6 +170,9 @@ def main(argv=None):
         figures, conversion_seconds = convert(folder / "conversion", duty, edge, held)
         for name, value in figures.items():
             print(f"{name} = {value}")
+        offset, node = held_offset(figures)
+        print(f"held_offset_mv = {abs(offset):.4g}")
+        print(f"held node furthest from VB: {node}")
         print(f"conversion_cpu_s = {conversion_seconds:.0f}")
         if blocks is None:
             return 0
