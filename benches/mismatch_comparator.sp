@@ -18,7 +18,9 @@
 * passed all five of those, with thresholds within 0.002 LSB of the runs that
 * ended, and one of 30 samples still stopped 10.6 us into the slow approach.
 * The run therefore ends once the input is 1.5 mV past zero, which no sample
-* reached.
+* reached. With the comparator's power-down tie, sample 2 stopped at a strobe
+* edge under the 5 ns cap. A 2 ns cap, trapezoidal integration and tighter
+* abstol and chgtol each ended it, within 0.001 mV of one another.
 .option reltol=1e-4
 
 .param vcm={vdd/2}
@@ -65,7 +67,7 @@ Cdec decision 0 5f
 Vt4  time_slow 0 {t4 + 120n}
 Vlsb lsb_volts 0 {lsb}
 
-.tran 2n {t6} 0 5n
+.tran 2n {t6} 0 2n
 .save v(vdda) v(decision) v(inp) v(inn) v(time_slow) v(lsb_volts)
 
 .control

@@ -224,8 +224,14 @@ PHI_A, RESET_SWITCH, AUTO_ZERO              high
 ==========================================  ===================================
 
 Every bias branch opens, the integrator output is pulled to VDDA and the
-capacitor is left with no charge. When PD falls again, the IP wakes as
-described above, and with CONVERT high a new conversion starts from Reset.
+capacitor is left with no charge. The comparator's auto-zero switches stay
+closed and tie its six held nodes to its held-gate level VB, which the open
+VB string leaves at VDDA, so the held nodes wait a threshold or less below
+VDDA whatever the conversion before left on them. No device of that tie draws
+current. When PD falls again, the IP wakes as described above, and with
+CONVERT high a new conversion starts from Reset. A conversion after a
+power-down that began with the held nodes at 0.05 V reads the same code as
+one from the benches' own power-down state (section 6).
 WINDOW then rises 2.55 us after the release, which covers two synchroniser
 edges, 20 cycles of Wake and 4 of Reset.
 

@@ -262,7 +262,7 @@ These runs were made once, at the corners named, and are not repeated by CI.
 | first 2 us of `chip.sp` at default tolerances | 469 s of CPU |
 | `make -j4 end-codes`, typical, slow_cold and fast_hot, 0.1 ns edges, extracted core (commit c06cccd) | codes 1, 2, 254 and 255 read 1, 2, 254 and 255 at typical and fast_hot, and 1, 3, 254 and 255 at slow_cold, where code 255 has a plate error of 1.79 LSB as in the slow_cold run of commit e083fa6 (`doc/end_codes.txt`) |
 | `make end-codes` with switches onto S as NMOS alone (design notes 4.18, not kept) | every code read 0: the comparator's replica level VB collapsed at PD release |
-| `make crossed`, schematic core, netlists as in commit 432e91f (comparator_noise and loops_ac run again once their benches followed the rebuilt comparator) | every row met at slow_hot, fast_cold_low, slow_fast_passives and fast_slow_passives (table below) |
+| `make crossed`, schematic core, netlists of commit c08d931, wake-up read against its final level | every row met at slow_hot, fast_cold_low, slow_fast_passives and fast_slow_passives (table below) |
 | `mismatch_pulse`, typical, 30 samples, schematic core (commit 794eb96) | error over 512 pulses, sigma 0.17, 0.18 and 0.17 LSB at 6.25, 50 and 93.75 % |
 | `mismatch_comparator`, typical, 30 samples, deck of f0bb138 | threshold after auto-zero and 52 us from -0.58 to 0.62 LSB, sigma 0.26 LSB, every sample ended |
 | latch noise cross-check, typical, 200 strobes with trrandom sources (seeds 1 and 2) | S-curve sigma 1.29 mV at the latch inputs against 1.30 mV from `comparator_noise` (design notes 2.12) |
@@ -278,6 +278,10 @@ These runs were made once, at the corners named, and are not repeated by CI.
 | comparator with power-down switches to VB and a 5.6 uA VB string (not kept), `signoff sim` one corner each | `wakeup` 0.80 us at slow_cold, `comparator_hold` 0.118 mV at fast_hot, `powerdown` 1.65 uA at fast_hot, sample 22 of 30 of `mismatch_comparator` at typical stopped (design notes 2.13) |
 | `conversion` with trapezoidal integration, `signoff sim` at the three corners and 6.25, 50 and 93.75 %, deck of commit 64c1c0e | code 0 at every slow_cold point, and 0.03 LSB away from gear at typical and 6.25 %, so gear is kept (design notes 6.9) |
 | `conversion` at slow_cold and 6.25 %, gear, from that run's power-down state set by .ic (scratch deck) | code 0, with the comparator inputs held at 0.15 V through auto-zero (design notes 2.14) |
+| `wakeup` at slow_cold with temp 125 and `conversion` at slow_cold, 6.25 % and held nodes started at 0.05 V, `signoff sim`, comparator of commit 8d7e20f | 2.34 us, and code 0 (16 LSB) (design notes 2.13, 2.14) |
+| comparator with 4u x 1u and 2u x 1u auto-zero switches (first cut, not kept), `signoff sim` | `comparator_hold` 0.268 mV at fast_hot; `wakeup` 0.91, 1.29 and 0.85 us at typical, slow_cold and fast_hot, 0.97 us at slow_cold with temp 125 (design notes 2.15) |
+| all six auto-zero switches at 0.3, 0.5 and 1 um by 1 um, `comparator_hold` at fast_hot | 0.113, 0.125 and 0.152 mV (design notes 2.15) |
+| VB string at 15 and 20 times the level's current, `conversion` at slow_cold, 6.25 %, held nodes started at 0.05 V | code 16; held nodes within 10.3 and 6.3 mV of VB as auto-zero ends, against 15.4 mV at ten times (design notes 2.14) |
 
 The crossed corners combine the specification's ranges in ways the locked
 corners do not: slow_hot (ss, 1.08 V, 125 C, res wcs, MIM bcs), fast_cold_low
@@ -287,12 +291,12 @@ The table below gives their figures. No block stopped working there.
 
 | Row | slow_hot | fast_cold_low | slow_fast_passives | fast_slow_passives |
 |---|---|---|---|---|
-| wakeup (us) | 1.61 | 0.85 | 1.11 | 0.59 |
-| powerdown_current (uA) | 0.12 | 0.05 | 0.04 | 1.46 |
-| integrator_pm_reset (deg) | 93.7 | 98.0 | 98.8 | 93.1 |
-| integrator_pm_integrate (deg) | 93.4 | 100.2 | 97.3 | 98.3 |
+| wakeup (us) | 1.09 | 1.09 | 0.76 | 0.74 |
+| powerdown_current (uA) | 0.18 | 0.11 | 0.08 | 1.71 |
+| integrator_pm_reset (deg) | 92.9 | 96.7 | 98.6 | 91.7 |
+| integrator_pm_integrate (deg) | 93.4 | 100.2 | 97.3 | 98.2 |
 | loops_pm (deg) | 63.5 | 63.4 | 64.8 | 61.3 |
-| comparator_noise (mV rms), latch simulated | 0.33 | 0.24 | 0.23 | 0.32 |
+| comparator_noise (mV rms), latch simulated | 0.33 | 0.23 | 0.24 | 0.32 |
 
 ### 3.7 CI time
 
