@@ -125,7 +125,7 @@ with WAITING high in between. One conversion takes at most 519 cycles.
 6. Electrical characteristics
 =============================
 
-The figures below come from one CI run of commit 22d6f82 (``signoff run`` of
+The figures below come from one CI run of commit d5a9589 (``signoff run`` of
 every configuration in a clean clone). Transistor figures use the extracted
 integrator core and the other blocks on the schematic with estimated wire
 loads. Model figures take their parameters from block runs on those netlists
@@ -138,10 +138,12 @@ Code error at 6.25 % (LSB)                    at most 2     0           0       
 Code error at 50 % (LSB)                      at most 2     0           1          0          transistors
 Code error at 93.75 % (LSB)                   at most 2     0           1          0          transistors
 Code error, whole IP from power-down (LSB)    at most 2     0                                 transistors
-Power while converting (uW)                   at most 200   81.8                              transistors
-Wake-up to 1 mV (us)                          at most 2     0.87        0.66       0.74       transistors
-Power-down current (uA)                       at most 2     0.13        0.08       1.65       transistors
-Integrator phase margin, reset (deg)          at least 55   89.9        90.8       85.4       transistors
+Code error after held nodes at 0.05 V (LSB)   at most 2                 0                     transistors
+Power while converting (uW)                   at most 200   97.9                              transistors
+Wake-up to 1 mV (us)                          at most 2     1.07        0.65       0.89       transistors
+Wake-up to 1 mV, slow_cold at 125 C (us)      at most 2                 0.94                  transistors
+Power-down current (uA)                       at most 2     0.13        0.08       1.71       transistors
+Integrator phase margin, reset (deg)          at least 55   89.3        91.6       84.8       transistors
 Integrator phase margin, integrate (deg)      at least 55   79.3        70.9       81.4       transistors
 Other loops, least phase margin (deg)         at least 55   62.8        61.7       65.7       transistors
 Comparator noise at 125 C (mV rms)            at most 0.5   0.36        0.33       0.43       .noise
@@ -150,7 +152,11 @@ Code error under mismatch, 30 samples         at most 2     1                   
 DNL over all codes (LSB)                      at most 0.5   0.52        0.79       0.11       model
 ============================================  ============  ==========  =========  =========  ===========
 
-The DNL misses its limit at code 1 at typical and slow_cold (section 8). It is
+The code error rows start from the benches' own power-down state, and the
+row after held nodes at 0.05 V from a power-down that began with the
+comparator's held nodes there, converting at 6.25 % (section 10). The wake-up
+at 125 C uses slow transistors with the slow_cold supply and passives. The
+DNL misses its limit at code 1 at typical and slow_cold (section 8). It is
 the worse of PULSE edges of 0.05 and 0.1 ns. The
 noise is an estimate from .noise, because ngspice has no periodic noise
 analysis. The
@@ -238,7 +244,7 @@ edges, 20 cycles of Wake and 4 of Reset.
 The waveform below shows the VDDA current, averaged over 50 ns, and the
 integrator output when PD rises 32 cycles into Integrate (3.225 us after
 WINDOW) with the clock and a 50 % pulse running. The figures in the next
-table come from the powerdown_entry bench in the CI run of commit 6490519,
+table come from the powerdown_entry bench in the CI run of commit d5a9589,
 with the extracted integrator core, the other blocks on the schematic and the
 logic as RTL. The entry time is resolved in steps of 50 ns, one pulse
 period. The logic supply is left out because the logic runs as RTL, and the
@@ -247,10 +253,10 @@ power-down current of section 6 covers both supplies.
 =============================================  ==========  =========  =========  =========
 Parameter                                      Limit       typical    slow_cold  fast_hot
 =============================================  ==========  =========  =========  =========
-VDDA current, last 1 us before PD (uA)                     55.0       50.2       69.3
+VDDA current, last 1 us before PD (uA)                     68.2       56.6       93.5
 PD to VDDA current settled within 2 uA (us)                0.1        0.1        0.1
-VDDA current, 1.5 to 2 us after PD (uA)        at most 2   0.012      0.005      0.88
-Capacitor voltage after PD (uV)                            0.09       0.04       1.3
+VDDA current, 1.5 to 2 us after PD (uA)        at most 2   0.011      0.005      0.93
+Capacitor voltage after PD (uV)                            0.09       0.04       6.7
 Signals away from their power-down level       none        0          0          0
 =============================================  ==========  =========  =========  =========
 
@@ -292,4 +298,7 @@ RATE changes while CONVERT is high   takes effect two edges later
 CONVERT falls in a timed wait        WAITING falls on the third edge, CODE held
 PD raised in a timed wait            WAITING and the other outputs go low at once
 CLK stops                            the logic holds its state until CLK returns
+PD released after held nodes low     the comparator's held nodes are tied to VB in power-down, and the
+                                     next conversion reads the code it reads from the benches' own
+                                     power-down state
 ===================================  ===============================================================

@@ -759,6 +759,20 @@ models.
    last 0.5 us and fails when it moved by 0.1 mV or more from the 0.5 us
    before.
 
+6.11 Open: the operating point of ``integrator_ac`` on the schematic core
+   With the comparator of note 2.13, ``integrator_ac --schematic`` at
+   slow_cold failed gmin and source stepping, and ngspice's transient
+   fallback left each amplifier input near ground behind its 1 GH inductor,
+   so no unity-gain crossing was found. On the extracted core, as in CI,
+   every corner converged by stepping and gave the figures of the CI run.
+   The old VB string, the old switch sizes, or switches without the
+   power-down tie each let the same deck converge, so the operating point is
+   marginal rather than wrong. A guess of VDDA/2 on every summing node and
+   amplifier input (.nodeset) cured slow_cold but sent typical to the
+   transient fallback, 1 Gohm from each held node to VB did not help, and
+   rshunt of 1 Gohm converged with VCM 2.5 mV low. The bench is unchanged,
+   and its schematic figures stay those of commit 432e91f.
+
 7. Layout of the integrator core
 ================================
 

@@ -66,17 +66,23 @@ def read_errors(path):
 
 
 def conversion_errors(spec, corner):
-    """(duty, plate error in LSB) of every transistor conversion at the corner."""
+    """(duty, plate error in LSB) of every transistor conversion at the corner
+    from the bench's own power-down state. Runs with a further parameter in
+    their folder name (the held-node start) are other conditions and left
+    out."""
     folders = sorted((spec / "conversion").glob(f"{corner}_duty_*"))
-    if not folders:
-        raise ValueError(f"{spec / 'conversion'}: no conversion at {corner}")
     points = []
     for folder in folders:
+        words = folder.name.split("_duty_")[1].split("_")
+        if len(words) > 1:
+            continue
         try:
-            duty = float(folder.name.split("_duty_")[1])
+            duty = float(words[0])
         except ValueError:
             raise ValueError(f"{folder}: no duty in the folder name") from None
         points.append((duty, read_figure(folder / "command.log", "plate_error_lsb")))
+    if not points:
+        raise ValueError(f"{spec / 'conversion'}: no conversion at {corner}")
     return sorted(points)
 
 

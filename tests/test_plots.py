@@ -148,6 +148,19 @@ def test_conversion_errors_keep_sign_and_duty():
     assert plots.conversion_errors(SPEC, "fast_hot") == [(0.0625, pytest.approx(-0.58))]
 
 
+def test_conversion_errors_leave_out_the_held_start(tmp_path):
+    spec = tmp_path / "spec"
+    shutil.copytree(SPEC, spec)
+    conversion_folder(spec, "typical_duty_0.0625_held_0.05", "plate_error_lsb = 0.9\n")
+    assert plots.conversion_errors(spec, "typical") == [(0.0625, pytest.approx(0.31)), (0.5, pytest.approx(-0.42))]
+    conversion_folder(spec, "slow_hot_duty_0.5_held_0.05", "plate_error_lsb = 0.9\n")
+    with pytest.raises(ValueError, match="no conversion at slow_hot"):
+        plots.conversion_errors(spec, "slow_hot")
+    conversion_folder(spec, "fast_hot_duty_half", "plate_error_lsb = 0.9\n")
+    with pytest.raises(ValueError, match="no duty"):
+        plots.conversion_errors(spec, "fast_hot")
+
+
 def test_conversion_errors_missing_fail(tmp_path):
     with pytest.raises(ValueError, match="no conversion"):
         plots.conversion_errors(SPEC, "slow_hot")

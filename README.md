@@ -91,17 +91,16 @@ transistors from three starting states.
 | CONVERT falls in a timed wait | WAITING falls on the third edge and the logic idles with CODE held |
 | PD raised in a timed wait | WAITING and the other outputs go low at once |
 | CLK stops | the logic holds its state until CLK returns; there is no time-out |
+| PD released after a power-down that began with the comparator's held nodes at 0.05 V | the held nodes are tied to VB in power-down, and the next conversion reads the same code as one from the benches' own power-down state (row `case_held_low_conversion`) |
 
 ## 3 Results
 
 ### 3.1 Sign-off rows
 
 Every figure in the tables of sections 3.1 to 3.4 comes from one run of
-`.ci/run` in a clean clone of commit 22d6f82 with an empty HOME and `python3`
+`.ci/run` in a clean clone of commit d5a9589 with an empty HOME and `python3`
 from a virtual environment that held pip alone, which runs `signoff run` on
-both configurations in `signoff/`. Every transistor figure equals that of the
-CI run of commit 6490519, whose analog netlists this commit keeps, and the CI
-run of commit 51832e5 gave every row the same figure again. The integrator core is
+both configurations in `signoff/`. The integrator core is
 extracted from its layout (capacitance only) and every other block is on the
 schematic with estimated wire loads. The corners are typical (tt, 1.20 V,
 27 C), slow_cold (ss, 1.08 V, -40 C, MIM -10 %) and fast_hot (ff, 1.32 V,
@@ -114,10 +113,10 @@ the same netlists at the same corner.
 | code_error at 50 % (LSB) | at most 2 | 0 | 1 | 0 | conversion |
 | code_error at 93.75 % (LSB) | at most 2 | 0 | 1 | 0 | conversion |
 | function_typical at 6.25 % (LSB) | at most 2 | 0 | | | chip |
-| power (uW) | at most 200 | 81.8 | | | chip |
-| wakeup (us) | at most 2 | 0.87 | 0.66 | 0.74 | wakeup |
-| powerdown_current (uA) | at most 2 | 0.13 | 0.08 | 1.65 | powerdown |
-| integrator_pm_reset (deg) | at least 55 | 89.9 | 90.8 | 85.4 | integrator_ac |
+| power (uW) | at most 200 | 97.9 | | | chip |
+| wakeup (us) | at most 2 | 1.07 | 0.65 | 0.89 | wakeup |
+| powerdown_current (uA) | at most 2 | 0.13 | 0.08 | 1.71 | powerdown |
+| integrator_pm_reset (deg) | at least 55 | 89.3 | 91.6 | 84.8 | integrator_ac |
 | integrator_pm_integrate (deg) | at least 55 | 79.3 | 70.9 | 81.4 | integrator_ac |
 | loops_pm (deg) | at least 55 | 62.8 | 61.7 | 65.7 | loops_ac |
 | comparator_noise at 125 C (mV rms, estimate from .noise) | at most 0.5 | 0.36 | 0.33 | 0.43 | comparator_noise |
@@ -131,8 +130,11 @@ the same netlists at the same corner.
 | setup_slack_fast, hold_slack_fast (ns) | at least 0 | 9.77, 0.13 | | | flow |
 
 The stretch row (code error within 1 LSB) is met wherever the code error is 0
-or 1. The power is 65.7 uW of analog and driver supplies over the conversion
-and 16.1 uW of logic from its transistor window. The logic's budget of 32
+or 1. The power is 81.8 uW of analog and driver supplies over the conversion
+and 16.1 uW of logic from its transistor window. The analog part rose from
+65.7 uW with the comparator's 14 uA VB string (design notes 2.13), and the
+power-down current at fast_hot from 1.65 uA with the string's 5 um power-down
+switch. The logic's budget of 32
 flip-flops in the plan is revised to 51: the rate timer adds a two-stage RATE
 synchroniser, a 14-bit interval counter and the WAITING flip-flop, held while
 RATE is 00. The logic window rose from 11.0 uW (CI of 432e91f) to 16.1 uW with
@@ -154,9 +156,9 @@ run, as plates / comparator.
 
 | Duty | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| 6.25 % | -0.05 / -0.04 | 0.27 / 0.27 | -0.58 / -0.57 |
-| 50 % | 0.16 / 0.17 | 0.50 / 0.50 | -0.25 / -0.26 |
-| 93.75 % | 0.30 / 0.31 | 0.77 / 0.77 | -0.04 / -0.08 |
+| 6.25 % | -0.06 / -0.06 | 0.28 / 0.27 | -0.59 / -0.59 |
+| 50 % | 0.15 / 0.15 | 0.50 / 0.49 | -0.26 / -0.28 |
+| 93.75 % | 0.30 / 0.29 | 0.78 / 0.76 | -0.05 / -0.09 |
 
 The error exceeds the 0.45 LSB deterministic budget at slow_cold and fast_hot,
 so the stretch row fails there, and the item stands in `signoff/pending`
@@ -178,18 +180,20 @@ the same CI run.
 | Row | Bound | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | case_plate_sensing, code error at 93.75 % (LSB) | at most 2 | 0 | 1 | 0 | conversion |
+| case_wake_slow_hot, wake-up at slow_cold with temp 125 (us) | at most 2 | | 0.94 | | wakeup |
+| case_held_low_conversion, code error at 6.25 % after held nodes at 0.05 V (LSB) | at most 2 | | 0 | | conversion |
 | case_pd_release_wake (edges to BUSY, three starting states) | exactly 22 | 22, 22, 22 | | | chip_wake |
 | case_wake_reset_hold (V) | at most 0.12 | 0.0004 | | | chip_wake |
 | case_wake_rail_dip (mV) | at most 50 | 41.2 | | | chip_wake |
-| comparator_residual (mV) | within 0.14 | 0.010 | 0.003 | 0.109 | comparator_hold |
-| comparator_delay (ns) | at most 5 | 3.42 | 4.51 | 2.27 | comparator_hold |
+| comparator_residual (mV) | within 0.14 | 0.012 | 0.004 | 0.124 | comparator_hold |
+| comparator_delay (ns) | at most 5 | 3.52 | 4.66 | 2.32 | comparator_hold |
 | pulse_shrink_spread, pulses and gaps of 0.1 to 25 ns (ps) | at most 30 | 198.4 | 402.9 | 147.1 | pulse_charge |
 | core_reset_settle (us) | at most 0.4 | 0.13 | 0.25 | 0.12 | core_reset |
 | core_area (um2) | at most 100000 | 85901 | | | integrator_core layout |
-| powerdown_entry_current, 2 us after PD in Integrate (uA) | at most 2 | 0.012 | 0.005 | 0.88 | powerdown_entry |
+| powerdown_entry_current, 2 us after PD in Integrate (uA) | at most 2 | 0.011 | 0.005 | 0.93 | powerdown_entry |
 | powerdown_entry_outputs (outputs away from their power-down level) | 0 | 0 | 0 | 0 | powerdown_entry |
 
-The shrink spread counts the 0.1 ns pulse and gap since this run. The present
+The shrink spread counts the 0.1 ns pulse and gap since the CI run of 22d6f82. The present
 driver loses the 0.1 ns pulse at every corner (a shrink of 99 to 104 ps), so
 the figures at typical and fast_hot are twice those without the 0.1 ns points
 (98.7 and 43.5 ps in the CI run of 6490519). TAIL moves by 102, 151 and
@@ -198,6 +202,16 @@ S device passes under 0.01 nA with PULSE low (`pulse_charge`). The rail dip
 rose from 34 to 41 mV with the rate timer's 19 flip-flops on the switched
 rail. VCM stays within the plan's target of 20 mV of VDDA/2 (a design target, not a
 limit of the specification): 1.9, 4.1 and 1.6 mV (`wakeup`).
+
+Each conversion also prints how far the comparator's held nodes lie from VB
+just before auto-zero ends. From the benches' own power-down state the
+largest is 0.22, 26.5 and 0.03 mV at typical, slow_cold and fast_hot, set by
+GP and GN at slow_cold, where the plates' rise from their wake-up undershoot
+lifts them above VB and the narrow switches conduct little in that direction
+(design notes 2.15). After held nodes at 0.05 V it is 15.4 mV below VB at
+slow_cold, with VB itself 15 mV below its final level (design notes 2.14).
+GP and GN lie within 0.17 mV of each other in every run, and the held start
+reads code 16, as the benches' own state does.
 
 ### 3.4 Model
 
@@ -221,8 +235,8 @@ DNL. The table below gives the figures of the CI run.
 | model code at 50 % / transistor code | 128 / 128 | 128 / 129 | 128 / 128 |
 | model plate error at 50 % (LSB) | 0.18 | 0.43 | -0.06 |
 | DNL at 0.05 / 0.1 ns edges (LSB), at code 1 | 0.52 / 0.52 | 0.79 / 0.79 | 0.10 / 0.11 |
-| CPU of the conversion at 50 %, with its block runs (s) | 1126 | 1149 | 1160 |
-| CPU of model_linearity (s) | 639 | 698 | 682 |
+| CPU of the conversion at 50 %, with its block runs (s) | 669 | 679 | 686 |
+| CPU of model_linearity (s) | 332 | 365 | 347 |
 
 Over 30 mismatch samples at typical the worst code error over 6.25, 50 and
 93.75 % was 0 in 20 samples and 1 in 10. Each sample gives the model its own
@@ -232,15 +246,19 @@ from `mismatch_pulse`, so mismatch bends both ends of the transfer.
 ### 3.5 Schematic against extracted core
 
 The core's schematic has no wire loads since it was drawn. The schematic
-figures below come from `signoff sim --schematic` runs of commit 432e91f at
-the three corners, whose netlists this commit keeps, and the extracted ones
-from the CI run of 22d6f82.
+phase margins below come from `signoff sim --schematic` runs of commit
+432e91f, whose comparator had no power-down tie, the schematic reset settling
+from `signoff sim --schematic` runs of commit d5a9589, and the extracted
+figures from the CI run of d5a9589. With the present comparator the schematic
+`integrator_ac` at slow_cold fell back to a transient operating point, which
+left the amplifier's input near ground, and gave no figure (design notes
+6.11).
 
 | Figure | Netlist | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| integrator_pm_reset (deg) | schematic | 96.1 | 102.9 | 90.1 |
-| | extracted | 89.9 | 90.8 | 85.4 |
-| integrator_pm_integrate (deg) | schematic | 98.6 | 101.1 | 95.1 |
+| integrator_pm_reset (deg) | schematic, 432e91f | 96.1 | 102.9 | 90.1 |
+| | extracted | 89.3 | 91.6 | 84.8 |
+| integrator_pm_integrate (deg) | schematic, 432e91f | 98.6 | 101.1 | 95.1 |
 | | extracted | 79.3 | 70.9 | 81.4 |
 | core_reset_settle (us) | schematic | 0.12 | 0.20 | 0.12 |
 | | extracted | 0.13 | 0.25 | 0.12 |
@@ -282,6 +300,8 @@ These runs were made once, at the corners named, and are not repeated by CI.
 | comparator with 4u x 1u and 2u x 1u auto-zero switches (first cut, not kept), `signoff sim` | `comparator_hold` 0.268 mV at fast_hot; `wakeup` 0.91, 1.29 and 0.85 us at typical, slow_cold and fast_hot, 0.97 us at slow_cold with temp 125 (design notes 2.15) |
 | all six auto-zero switches at 0.3, 0.5 and 1 um by 1 um, `comparator_hold` at fast_hot | 0.113, 0.125 and 0.152 mV (design notes 2.15) |
 | VB string at 15 and 20 times the level's current, `conversion` at slow_cold, 6.25 %, held nodes started at 0.05 V | code 16; held nodes within 10.3 and 6.3 mV of VB as auto-zero ends, against 15.4 mV at ten times (design notes 2.14) |
+| `mismatch_comparator` sample 2 of 30 at typical, comparator of commit c08d931, scratch copies of its deck | stopped at a strobe edge with a time step too small under the 5 ns step cap; ended under a 2 ns cap, trapezoidal integration, and abstol 1e-13 with chgtol 1e-16, at thresholds of -0.169, -0.170 and -0.169 mV (the bench now uses the 2 ns cap) |
+| `integrator_ac --schematic` at the three corners, comparator of commit d5a9589, with and without a .nodeset of VDDA/2 on the summing nodes and amplifier inputs | without it slow_cold fell back to a transient operating point and gave no figure; with it slow_cold converged (102.6 and 101.1 degrees) and typical fell back instead, so the bench is unchanged (design notes 6.11) |
 
 The crossed corners combine the specification's ranges in ways the locked
 corners do not: slow_hot (ss, 1.08 V, 125 C, res wcs, MIM bcs), fast_cold_low
@@ -300,48 +320,45 @@ The table below gives their figures. No block stopped working there.
 
 ### 3.7 CI time
 
-The CI run of commit 22d6f82 took 4,213 s (70 minutes) of wall time on eight
+The CI run of commit d5a9589 took 2,218 s (37 minutes) of wall time on eight
 cores with eight workers, exit 0, with `SIGNOFF PASS` for integrator_core and
-`SIGNOFF OPEN` for pwdc. Nothing else ran on the machine. The spec check of
-pwdc took 3,000 s and its three faults 1,163 s, of which the pulse-buffer
-fault took all but about 3 minutes, because it runs `model_linearity` at
-every corner, two corners at a time, and each run characterised its two
-PULSE edges one after the other. Commit 51832e5 runs the two edges, and the
-model's sweeps at them, in parallel, which took a `model_linearity` run at
-slow_cold from about 11 to 4.8 minutes of wall time (`signoff sim`, 574 s of
-CPU). A second CI run, of commit 51832e5 in a fresh clone from the same kind
-of virtual environment, took 3,534 s (58.9 minutes), exit 0, with a spec
-check of 2,908 s and faults of 570 s, and gave every row the same figure as
-the run of 22d6f82.
+`SIGNOFF OPEN` for pwdc, and 251 minutes of user and 1.4 minutes of system
+CPU. Nothing else ran on the machine. The spec check of pwdc took 1,840 s and
+its three faults 342 s. The machine ran faster than in the earlier CI runs:
+`pulse_charge`, which no change since touched, took 159 to 175 s against 287
+to 341 s in the run of commit 22d6f82 (4,213 s in all). The comparator's tie
+in power-down also shortened every run that starts from power-down: a
+conversion at slow_cold and 6.25 % took 377 s against 542 s with the floating
+held nodes in `signoff sim` runs on the same machine.
 
-The table below gives the CPU of each bench in the run of 22d6f82. Commands
+The table below gives the CPU of each bench in the run of d5a9589. Commands
 print their own CPU, and the wall time of a deck bench stands in for its
 CPU, because each ngspice run has one thread.
 
 | Bench | Runs | Each (s) | Total (CPU-min) |
 |---|---|---|---|
-| conversion at 6.25 % | 3 | 614 to 657 | 32 |
-| conversion at 50 %, with the model's block runs beside it | 3 | 1,126 to 1,160 | 57 |
-| conversion at 93.75 % | 3 | 1,218 to 1,440 | 65 |
-| chip (conversion and logic window) | 1 | 1,678 | 28 |
-| chip_wake | 3 | 719 to 745 | 37 |
-| model_mismatch | 30 | 134 on average, 151 at most | 67 |
-| model_linearity | 3 | 639 to 698 | 34 |
-| powerdown | 3 | 533 to 639 | 29 |
-| pulse_charge | 3 | 287 to 341 | 16 |
-| powerdown_entry | 3 | 158 to 181 | 9 |
-| wakeup, integrator_ac, loops_ac, comparator_noise, comparator_hold | 15 | 7 to 133 | 12 |
-| logic_bench, reset_test, flow | 3 | 8, 19 and 127 | 3 |
-| faults (logic, Miller capacitor, pulse buffer) | 3 | about 9, 270 and 1,950 | 37 |
+| conversion at 6.25 %, and after held nodes at 0.05 V | 4 | 362 to 394 | 25 |
+| conversion at 50 %, with the model's block runs beside it | 3 | 669 to 686 | 34 |
+| conversion at 93.75 % | 3 | 684 to 748 | 36 |
+| chip (conversion and logic window) | 1 | 889 | 15 |
+| chip_wake | 3 | 413 to 425 | 21 |
+| model_mismatch | 30 | 86 on average, 96 at most | 43 |
+| model_linearity | 3 | 332 to 365 | 17 |
+| powerdown | 3 | 308 to 352 | 16 |
+| pulse_charge | 3 | 159 to 175 | 8 |
+| powerdown_entry | 3 | 96 to 100 | 5 |
+| wakeup (four runs), integrator_ac, loops_ac, comparator_noise, comparator_hold | 16 | 4 to 160 | 11 |
+| logic_bench, reset_test, flow | 3 | 5, 17 and 126 | 2 |
+| faults (logic, Miller capacitor, pulse buffer) | 3 | about 8, 73 and 341 of wall time | 7 |
 
-The total is about 425 CPU-minutes. On eight cores the spec check packs
-into about 50 minutes, and the faults follow it. A machine with two cores
-needs at least 213 minutes of wall time for the same runs, so it cannot run
-CI inside its 120 minutes. Only faster conversions would change that, and
-trapezoidal integration, which saved 20 to 37 % of a conversion's CPU, moved
-the figures and lost the comparator's state at slow_cold (design notes 6.9).
-A larger step cap does not help either (design notes 6.4), because the pulse
-and clock edges set the time points.
+The total is about 240 CPU-minutes, and the run's own count of 252 includes
+the set-up, the layout checks and the faults' parallel work. A machine with
+two cores of the same speed needs at least 126 minutes of wall time, so it
+cannot run CI inside its 120 minutes. Only faster conversions would change
+that, and trapezoidal integration, which saved 20 to 37 % of a conversion's
+CPU, moved the figures and lost the comparator's state at slow_cold (design
+notes 6.9). A larger step cap does not help either (design notes 6.4),
+because the pulse and clock edges set the time points.
 
 ## 4 Getting started
 
