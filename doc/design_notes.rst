@@ -206,6 +206,21 @@ models.
    held node's distance from VB just before the switches open
    (``held_offset_mv``, the largest).
 
+2.16 Open: latch inputs droop through a top-code hold at fast_hot
+   ``make end-codes`` at fast_hot read 253 and 254 for codes 254 and 255,
+   with plate and comparator errors of -0.11 and -0.15 LSB, which leave the
+   code exact. Saved waveforms of the code 254 run showed the second stage
+   saturated (LP - LN near 450 mV) for about 45 us, while the charge on the
+   latch input capacitors drifted by 4.0 mV. At the last strobe before the
+   crossing LP - LN was 3.5 mV and KP - KN -0.5 mV, so the latch read the
+   crossing one strobe early. The comparator before its power-down tie read
+   254, with the same drift at 2.9 mV and KP - KN at +0.8 mV, because its VB
+   sat 41 mV below its design level at fast_hot when auto-zero ended. Every
+   auto-zero switch at 0.15u x 0.5u still read 253, so the switches are not
+   the cause. ``comparator_hold`` reads 0.124 mV, because its hold does not
+   keep the second stage saturated that long. The code error stays within
+   1 LSB. The part ``latch_hold_droop`` in the pending list holds it open.
+
 3. Bias, VCM and steering
 =========================
 

@@ -278,7 +278,7 @@ These runs were made once, at the corners named, and are not repeated by CI.
 |---|---|
 | `make chip`, typical, logic as transistors | stopped with a time step too small at 30.30 us, at the strobe edge before VALID, after about 7,100 s of CPU (235 s per simulated us); no code or power |
 | first 2 us of `chip.sp` at default tolerances | 469 s of CPU |
-| `make -j4 end-codes`, typical, slow_cold and fast_hot, 0.1 ns edges, extracted core (commit c06cccd) | codes 1, 2, 254 and 255 read 1, 2, 254 and 255 at typical and fast_hot, and 1, 3, 254 and 255 at slow_cold, where code 255 has a plate error of 1.79 LSB as in the slow_cold run of commit e083fa6 (`doc/end_codes.txt`) |
+| `make -j8 end-codes`, typical, slow_cold and fast_hot, 0.1 ns edges, extracted core (commit 66950d4), each code also from held nodes at 0.05 V | codes 1, 2, 254 and 255 read 1, 2, 254 and 255 at typical, 1, 3, 254 and 255 at slow_cold, where code 255 has a plate error of 1.77 LSB, and 1, 2, 253 and 254 at fast_hot, where the latch inputs droop through the long hold (design notes 2.16); the held start read the same codes everywhere (`doc/end_codes.txt`). Commit c06cccd, with the comparator before its power-down tie, read 254 and 255 at fast_hot |
 | `make end-codes` with switches onto S as NMOS alone (design notes 4.18, not kept) | every code read 0: the comparator's replica level VB collapsed at PD release |
 | `make crossed`, schematic core, netlists of commit c08d931, wake-up read against its final level | every row met at slow_hot, fast_cold_low, slow_fast_passives and fast_slow_passives (table below) |
 | `mismatch_pulse`, typical, 30 samples, schematic core (commit 794eb96) | error over 512 pulses, sigma 0.17, 0.18 and 0.17 LSB at 6.25, 50 and 93.75 % |
