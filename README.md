@@ -393,7 +393,7 @@ These runs are kept out of CI, and their results are recorded in section 3.
 | `make layout` | draws the integrator core into `build/layout/integrator_core.gds` |
 | `make chip` | one whole conversion at typical with the logic as transistors |
 | `make chip-wake` | the three wake-up runs of `chip_wake`, outside the sign-off |
-| `make -j4 end-codes` | codes 1, 2, 254 and 255 at typical, slow_cold and fast_hot with 0.1 ns edges, into `doc/end_codes.txt` |
+| `make -j4 end-codes` | codes 1, 2, 254 and 255 at typical, slow_cold and fast_hot with 0.1 ns edges, each also from held nodes at 0.05 V (the `at` of row `case_held_low_conversion`), into `doc/end_codes.txt` |
 | `make flow` | the stock ORFS flow of the logic into `build/flow`, timed at the slow and fast corners |
 | `make flow-image` | the routed logic's view, `doc/logic_routed.png`, from that run |
 | `make crossed` | the short benches at the crossed corners of `runs/crossed.toml` |
