@@ -30,7 +30,6 @@ DECK = ROOT / "benches/conversion.sp"
 COSIM = ROOT / "build/rtl/pwdc_control.vvp"
 MODEL_DUTY = 0.5
 FIGURES = ["code", "code_error_lsb", "plate_error_lsb", "comparator_error_lsb"]
-HELD_FIGURES = ["held_gp_mv", "held_gn_mv", "held_g2p_mv", "held_g2n_mv", "held_kp_mv", "held_kn_mv"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
 EDGE = re.compile(r"^(?:\d+\.?\d*|\.\d+)(?:e-?\d+)?[fpnu]?$", re.I)
@@ -106,7 +105,8 @@ def held_offset(values):
     """The held node furthest from VB as auto-zero ends, in mV, and its name.
     A missing or garbled reading raises ValueError."""
     worst = None
-    for name in HELD_FIGURES:
+    for node in HELD_NODES:
+        name = f"held_{node}_mv"
         if name not in values:
             raise ValueError(f"{name} was not measured")
         try:
@@ -116,7 +116,7 @@ def held_offset(values):
         if not math.isfinite(offset):
             raise ValueError(f"{name} reads {values[name]!r}")
         if worst is None or abs(offset) > abs(worst[0]):
-            worst = (offset, name[len("held_"):-len("_mv")])
+            worst = (offset, node)
     return worst
 
 
