@@ -788,6 +788,15 @@ models.
    rshunt of 1 Gohm converged with VCM 2.5 mV low. The bench is unchanged,
    and its schematic figures stay those of commit 432e91f.
 
+6.12 Mismatch sample stopped at a strobe edge
+   With the comparator of note 2.13, sample 2 of 30 of ``mismatch_comparator``
+   at typical stopped with a time step too small at a strobe edge 0.8 us into
+   the slow approach, under the 5 ns step cap. The same deck ended under a
+   2 ns cap, under trapezoidal integration, and with abstol 1e-13 and chgtol
+   1e-16, at thresholds of -0.169, -0.170 and -0.169 mV, so the stop was
+   numerical. The bench now caps the step at 2 ns, and all 30 samples of
+   ``model_mismatch`` ended (``signoff sim`` and both CI runs).
+
 7. Layout of the integrator core
 ================================
 
